@@ -1,0 +1,17 @@
+*-------------------------------------------------------------------------------
+* yerdo_rx.sp  Receiver top: core, comparator and bias
+*-------------------------------------------------------------------------------
+* dout is high with light into inp.
+
+.subckt yerdo_rx inp inn clk dout vdd vss
+
+xcore inp  inn  op   on   ipa  ioc  vdd  vss  core
+xcmp  op   on   clk  dout vdd  vss  comparator
+xbias ipa  ioc  vdd  vss  bias
+
+* estimated wiring
+cwipa ipa  vss  20f
+cwioc ioc  vss  20f
+cwclk clk  vss  10f
+
+.ends yerdo_rx
