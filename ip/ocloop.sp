@@ -32,13 +32,13 @@ xcr   vdio vdd            cap_cmim      w=36u    l=36u
 
 * injector tail, 40 uA mirrored from its own vdd diode
 xmr   pd   ibn  vss  vss  sg13_lv_nmos  w=2u     l=1u    ng=1
-xpd   pd   pd   vdd  vdd  sg13_lv_pmos  w=16u    l=1u    ng=4
-xpt   ct   pd   vdd  vdd  sg13_lv_pmos  w=32u    l=1u    ng=8
+xpd   pd   pd   vdd  vdd  sg13_lv_pmos  w=16u    l=0.5u  ng=4
+xpt   ct   pd   vdd  vdd  sg13_lv_pmos  w=32u    l=0.5u  ng=8
 
 * degenerated PMOS injector pair
 xrda  ct   da   vss       rppd          w=1u     l=8u
 xrdb  ct   db   vss       rppd          w=1u     l=8u
-xia   ip   vint da   vdd  sg13_lv_pmos  w=20u    l=0.5u  ng=4
-xib   in   vdio db   vdd  sg13_lv_pmos  w=20u    l=0.5u  ng=4
+xia   ip   vint da   vdd  sg13_lv_pmos  w=40u    l=0.5u  ng=8
+xib   in   vdio db   vdd  sg13_lv_pmos  w=40u    l=0.5u  ng=8
 
 .ends ocloop

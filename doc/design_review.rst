@@ -1,0 +1,81 @@
+=========================
+YERDO design review table
+=========================
+
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and were given only the specification, its locked limits and the plan. Each finding below came with a failing case worked by hand or against the kit's models, and each is covered by a bench or run of this project. A second reading of the plan later added cases S1 and S2, which concern the drawn core. Status figures come from the run named in the last column, on the schematic with estimated wire loads.
+
+1. Findings
+===========
+
+The table gives each finding's failing case, its severity, the fix, the test or run that covers it, and its status now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 9 24 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A threshold rule for the TIA's L forces long channels (Vtn + abs(Vtp) is still 0.86 V at 0.3 um at slow_cold), where fT and gate capacitance make (A.4) fail.
+     - Blocks bandwidth at every corner.
+     - L chosen by (A.4) at slow_cold with the sized devices' own Cgg and Cgd: 0.2 um.
+     - Bench ``devices`` (threshold, gm/Id, fT against L); bench ``tia`` (A*fa, Rf_max, f3dB); row ``bw`` at slow_cold.
+     - STATUS_R1
+   * - R2
+     - The TIA budget left out the inverter's Cgg and the Cgd across Rf; a 1.2 mA inverter at 0.13 um gives 0.45 to 0.77 GHz.
+     - Blocks bandwidth.
+     - CTeff = Cpd + Cgg + Cwire + (A+1)*Cgd in the sizing, the inverter sized to the A*fa that slow_cold needs and no more.
+     - Bench ``tia``; row ``bw``.
+     - STATUS_R2
+   * - R3
+     - A well-matched loop sense pair (70 to 150 fF a side) and the comparator on PA2's 1.5 kohm load pull its pole to 0.5 to 0.9 GHz.
+     - Blocks bandwidth.
+     - The sense pair sees op and on through 50 kohm of rppd per side, into an equal resistor to vss; PA2's load is the comparator and wiring.
+     - Rows ``bw`` and ``oc_stability``.
+     - STATUS_R3
+   * - R4
+     - PA1's tail is crushed at slow_cold (trip point 0.55 V against 0.61 to 0.67 V needed) and at fast_hot, where constant-gm raises the tail current.
+     - Blocks transimpedance, bandwidth and the supply row.
+     - The TIA output is lifted about 0.15 V by a bleed resistor at each TIA input; PA1's pair uses L = 0.5 um; tails are wide for low Vdsat.
+     - Bench ``headroom`` (Vds - Vdsat of every tail, pair and mirror output) at 1.08 V and 1.32 V at each corner, project row ``headroom``.
+     - STATUS_R4
+   * - R5
+     - Fourier gives the tone's peak amplitude, so a true 1.8 uApp would print 0.9 and pass.
+     - Blocks the supply row.
+     - iin_pp = 2*abs(V(op - on) at 100 MHz)/abs(Zt(100 MHz)).
+     - Known-answer test of the tone measurement (1 uApp reads 1.0); bench ``supply``.
+     - STATUS_R5
+   * - R6
+     - Supply bench only in the dark, where the injector halves are balanced; at the 5 uA mean the tone on their Vsg becomes differential current.
+     - Hides a supply row failure.
+     - The supply bench runs dark and at the mean and prints the worse. Both injector gates and sources refer to vdd (the integrating capacitors go to vdd), so the tone stays common mode.
+     - Row ``supply_tone``, both states.
+     - STATUS_R6
+   * - R7
+     - The offset row ignores the comparator: 8 mV over 20 kohm adds 0.4 uA that the bench would not print.
+     - Under-reports offset.
+     - The offset bench adds the offset of a second comparator, ramped slowly at its pins in the same sample, and prints both parts.
+     - Row ``offset``; project row ``comparator_offset``.
+     - STATUS_R7
+   * - R8
+     - "Below half the design current" lies within the corners' own spread, so a start-up that never releases passes at fast_hot.
+     - Verification hole.
+     - Settling to within 2 % of the same corner's operating point, solved from the started state, with the start-up device below 1 % of the core current, timed from the ramp's end.
+     - Row ``bias_startup``; planted fault ``bias_startup_stuck`` (start-up sense gate on the wrong node).
+     - STATUS_R8
+   * - S1
+     - Once the core is drawn, ``ac``, ``noise`` and ``prbs`` could still run on the schematic, whose wire loads are gone, and pass a bandwidth that the extracted core misses (630 MHz becoming about 595 MHz with 40 fF more at PA1's output).
+     - Would pass a missed row.
+     - When the core is drawn, ``ac``, ``noise`` and ``prbs`` take ``core`` from its extracted netlist at every corner and fail without it.
+     - The drawn core and its configuration.
+     - Not built yet: the core is not drawn. Listed in the pending list.
+   * - S2
+     - Once the core is drawn, ``supply`` and ``offset`` would lose their wire loads, such as 30 fF on the injector's gate line, which turns the tone into differential current.
+     - Would hide a supply row failure.
+     - The core schematic that ``supply`` and ``offset`` simulate keeps its estimated wire loads; only the netlist for LVS omits them.
+     - The drawn core and its configuration.
+     - Not built yet: the core is not drawn. Listed in the pending list.

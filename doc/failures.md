@@ -1,0 +1,33 @@
+# YERDO design failures
+
+Each design failure met while building the receiver, with its cause and its fix. Figures name the bench and corner that showed them, all on the schematic.
+
+## 1. Post-amplifier input pair had no headroom at slow_cold
+The first-stage NMOS pair needs about 0.48 V of Vgs at slow_cold (20/0.5 um at 150 uA), while the self-biased TIA output sits at its trip point of 0.52 V, which left nothing for a tail. A pseudo-differential first stage was rejected because the TIA current, and with it the load drop, changes twelvefold over the corners. Fix: a bleed resistor from each TIA input to vss draws some 70 uA through the feedback resistor and lifts the TIA output about 0.15 V above the trip point (0.66 V at slow_cold), and the pair uses L = 0.5 um for its lower threshold.
+
+## 2. Offset loop sense pair in triode, loop gain near 1
+In the first cut the sense OTA's gates sat at the post-amplifier's output common mode (about 1.0 V) and its PMOS mirror needed 0.73 V of Vsg, so the pair's drains and sources were 2 mV apart. The loop gain was about 1 and 82 mV of the 5 uA mean was left at op/on (scratch core run, tt). Fix: each sense resistor now works into an equal resistor to vss, which halves the sense common mode, and the PMOS mirror sets the injector gates. The residual fell to 1.9 mV (ac bench operating point, tt).
+
+## 3. Offset loop residual too large for the offset budget
+With the pair out of triode, the OTA's gain of about 30 still left 6.5 mV at the mean (tt) and 12 mV at fast_hot. Fix: a wider sense pair (8/4 um), longer PMOS loads (0.3/20 um) and less injector degeneration (2 kohm), which raise the DC loop gain to about 42 (stability bench, tt).
+
+## 4. Injector gates could not follow both the TIA input and vdd
+An NMOS injector pair driven from the OTA's PMOS mirror had its gates at vdd - Vsg, which tracks the supply, while its drains sit at the TIA input, which tracks the trip point; no sizing kept both the pair and its tail saturated at slow_cold and fast_hot. Fix: a degenerated PMOS injector pair sourcing into the TIA inputs, whose gates and sources both refer to vdd; the bleed resistors absorb its 20 uA of common-mode current.
+
+## 5. Tian loop gain read 1 instead of 42
+The first stability bench read the offset loop's gain as 0.96 at 1 kHz. The current-injection term halved the differential return current and had its sign reversed. Fix: Ti = iy/(1 - iy) with iy the full differential current into the return side, which gives 42.6 at 1 kHz (stability bench, tt), matching the loop gain from the injector and OTA figures.
+
+## 6. Tails in triode at fast_hot and 1.08 V
+The constant-gm bias gives 1.6 times its typical current at fast_hot, and at 1.08 V the post-amplifier's first tail showed Vds 112 mV below the model's Vdsat (headroom bench). Fix: tails twice as wide (48/1 um), with the reference diode widened to keep the 1:6 ratio. The first tail still misses at that crossing by 48 mV and the OTA by more, so the headroom row stays open.
+
+## 7. Bias start-up did not release at slow_cold
+The start-up sense device (1/1 um) had a higher threshold than the 2 um core diode, so at slow_cold it could not pull the start-up node down against its 1 uA pull-up and the injector kept 1 % of the core current (startup bench). Fix: a sense device with the core diode's length (4/2 um) and a weaker pull-up (L = 20 um).
+
+## 8. Bias output on an unconnected node
+A netlist slip left the second core transistor's drain on a node of its own; the first operating point showed it. Fix: the drain was joined to pb.
+
+## 9. Post scripts could not find the waveform columns
+The benches write v(xdut.op) while the measurement looked for v(op). Fix: the reader takes a net at the top or inside exactly one instance, and fails where none or several match.
+
+## 10. Offset loop OTA out of saturation at fast_hot and 1.08 V
+The OTA's sub-uA tail is a long, narrow mirror device (0.15/10 um) in strong inversion, whose model Vdsat reaches 0.41 V at fast_hot, while its drain sits at 0.29 V; the sense pair above it is short of Vds there too (headroom bench, fast_hot at 1.08 V, -119 mV). A reference diode widened to weak inversion (40/2 um) with a 0.4/2 um tail at the same density cleared the tail at fast_hot, but the lower OTA current at slow_cold raised the injector gates and pushed the injector tail 59 mV into triode there. That change was taken back. The OTA needs its own low-current reference, so the headroom row stays open.
