@@ -1,9 +1,10 @@
 *-------------------------------------------------------------
 * comparator_ramp.inc  Slow differential ramp for comparator offset
 *-------------------------------------------------------------
-* The deck that includes this file must run a transient of at least
-* 420 ns (the ramp ends at 405 ns). The ramp comparator has its own
-* supply source so that it adds nothing to the including deck's power.
+* The including deck must run a transient of at least 420 ns, since the
+* ramp ends at 405 ns. The ramp comparator has its own supply source, so
+* it adds nothing to the including deck's supply current. A .control
+* section in that deck should end with quit, or ngspice prints vos_mv twice.
 
 * supply, clock and load
 vrdd    rvdd    0       {vdd}
@@ -20,6 +21,8 @@ rrinn   rinns   rinn    1.5k
 
 xcmpr   rinp    rinn    rclk    rq      rvdd    0       comparator
 
-* input at the first rising decision, read at the sources, not at the kicked pins
-.meas tran vos_v   find v(rinps,rinns) when v(rq)={vdd/2} rise=1 td=6n
-.meas tran vos_mv  param='abs(vos_v)*1e3'
+* reference waveform, not a circuit node: the magnitude of the ramp in mV
+* It lets one find give abs(offset), read at the sources, not the kicked pins.
+vrvos   rvos    0       pwl(0 20 5n 20 205n 0 405n 20)
+
+.meas tran vos_mv  find v(rvos) when v(rq)={vdd/2} rise=1 td=6n

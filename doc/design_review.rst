@@ -24,49 +24,49 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - Blocks bandwidth at every corner.
      - L chosen by (A.4) at slow_cold with the sized devices' own Cgg and Cgd: 0.2 um.
      - Bench ``devices`` (threshold, gm/Id, fT against L); bench ``tia`` (A*fa, Rf_max, f3dB); row ``bw`` at slow_cold.
-     - STATUS_R1
+     - Closed on the schematic: at slow_cold the tia bench gives f3dB 0.92 GHz and Rf_max 4.5 kohm against Rf 2.9 kohm; row bw 680 MHz at slow_cold.
    * - R2
      - The TIA budget left out the inverter's Cgg and the Cgd across Rf; a 1.2 mA inverter at 0.13 um gives 0.45 to 0.77 GHz.
      - Blocks bandwidth.
      - CTeff = Cpd + Cgg + Cwire + (A+1)*Cgd in the sizing, the inverter sized to the A*fa that slow_cold needs and no more.
      - Bench ``tia``; row ``bw``.
-     - STATUS_R2
+     - Closed on the schematic: CTeff 192 to 230 fF over the corners (tia bench); the inverter draws 0.26 mA at tt; row bw met at every corner.
    * - R3
      - A well-matched loop sense pair (70 to 150 fF a side) and the comparator on PA2's 1.5 kohm load pull its pole to 0.5 to 0.9 GHz.
      - Blocks bandwidth.
      - The sense pair sees op and on through 50 kohm of rppd per side, into an equal resistor to vss; PA2's load is the comparator and wiring.
      - Rows ``bw`` and ``oc_stability``.
-     - STATUS_R3
+     - Closed on the schematic: row bw met; offset loop phase margin 90 deg at every corner.
    * - R4
      - PA1's tail is crushed at slow_cold (trip point 0.55 V against 0.61 to 0.67 V needed) and at fast_hot, where constant-gm raises the tail current.
      - Blocks transimpedance, bandwidth and the supply row.
      - The TIA output is lifted about 0.15 V by a bleed resistor at each TIA input; PA1's pair uses L = 0.5 um; tails are wide for low Vdsat.
      - Bench ``headroom`` (Vds - Vdsat of every tail, pair and mirror output) at 1.08 V and 1.32 V at each corner, project row ``headroom``.
-     - STATUS_R4
+     - Open: PA1 and PA2 tails hold at slow_cold, but the headroom row misses by 119 mV at fast_hot and 1.08 V, in the offset loop's OTA. Pending.
    * - R5
      - Fourier gives the tone's peak amplitude, so a true 1.8 uApp would print 0.9 and pass.
      - Blocks the supply row.
      - iin_pp = 2*abs(V(op - on) at 100 MHz)/abs(Zt(100 MHz)).
      - Known-answer test of the tone measurement (1 uApp reads 1.0); bench ``supply``.
-     - STATUS_R5
+     - Closed: the known-answer test reads 1.0 for 1 uApp; row supply_tone uses the peak-to-peak form.
    * - R6
      - Supply bench only in the dark, where the injector halves are balanced; at the 5 uA mean the tone on their Vsg becomes differential current.
      - Hides a supply row failure.
      - The supply bench runs dark and at the mean and prints the worse. Both injector gates and sources refer to vdd (the integrating capacitors go to vdd), so the tone stays common mode.
      - Row ``supply_tone``, both states.
-     - STATUS_R6
+     - Closed on the schematic: worst of both states and 20 samples is 0.33 uApp at slow_cold.
    * - R7
      - The offset row ignores the comparator: 8 mV over 20 kohm adds 0.4 uA that the bench would not print.
      - Under-reports offset.
      - The offset bench adds the offset of a second comparator, ramped slowly at its pins in the same sample, and prints both parts.
      - Row ``offset``; project row ``comparator_offset``.
-     - STATUS_R7
+     - Open: the row now includes the comparator and misses, at 0.82 uA at fast_hot; the comparator alone reaches 8.1 mV. Pending.
    * - R8
      - "Below half the design current" lies within the corners' own spread, so a start-up that never releases passes at fast_hot.
      - Verification hole.
      - Settling to within 2 % of the same corner's operating point, solved from the started state, with the start-up device below 1 % of the core current, timed from the ramp's end.
      - Row ``bias_startup``; planted fault ``bias_startup_stuck`` (start-up sense gate on the wrong node).
-     - STATUS_R8
+     - Closed on the schematic: settling 0.49 us worst; the planted fault turns the row into a failure (faults check passed).
    * - S1
      - Once the core is drawn, ``ac``, ``noise`` and ``prbs`` could still run on the schematic, whose wire loads are gone, and pass a bandwidth that the extracted core misses (630 MHz becoming about 595 MHz with 40 fF more at PA1's output).
      - Would pass a missed row.

@@ -1,41 +1,76 @@
 *-------------------------------------------------------------
-* comparator.sp  StrongARM comparator with NAND SR latch
+* comparator.sp  Integrating double-tail comparator with NAND SR latch
 *-------------------------------------------------------------
 .subckt comparator inp inn clk q vdd vss
 
 * clock buffer
-xbn1  ckb   clk   vss   vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
-xbp1  ckb   clk   vdd   vdd   sg13_lv_pmos  w=2u    l=0.13u  ng=1
-xbn2  ck    ckb   vss   vss   sg13_lv_nmos  w=3u    l=0.13u  ng=2
-xbp2  ck    ckb   vdd   vdd   sg13_lv_pmos  w=6u    l=0.13u  ng=2
+xb1n  ckb   clk   vss   vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1  $ drives the ck stage and xcr
+xb1p  ckb   clk   vdd   vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=1
+xb2n  ck    ckb   vss   vss   sg13_lv_nmos  w=2.15u  l=0.13u  ng=2  $ drives switch, resets and ckd
+xb2p  ck    ckb   vdd   vdd   sg13_lv_pmos  w=4.3u   l=0.13u  ng=2
+* The latch tail opens one small gate after ck, so the integrator has built
+* up its differential before the latch starts to regenerate.
+xb3n  ckd   ck    vss   vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  $ sized for delay, not speed
+xb3p  ckd   ck    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
 
-* current-limiting tail
-xmt   tail  ck    vss   vss   sg13_lv_nmos  w=4u    l=0.5u   ng=2
+* integrator input pair
+xm1   dp    inp   p     vss   sg13_lv_nmos  w=16u    l=0.5u   ng=4  $ 8 um2 each, 1.9 mV pair sigma
+xm2   dn    inn   p     vss   sg13_lv_nmos  w=16u    l=0.5u   ng=4
 
-* input pair
-xm1   xp    inp   tail  vss   sg13_lv_nmos  w=16u   l=0.5u   ng=4
-xm2   xn    inn   tail  vss   sg13_lv_nmos  w=16u   l=0.5u   ng=4
+* kickback neutralisers
+* Each input also sees the opposite drain through an equal overlap, so the
+* differential swing of dp and dn does not feed back into the 1.5 kohm source.
+xk1   dn    inp   dn    vss   sg13_lv_nmos  w=8u     l=0.5u   ng=2  $ half of xm1, both ends on dn
+xk2   dp    inn   dp    vss   sg13_lv_nmos  w=8u     l=0.5u   ng=2
 
-* cross-coupled latch
-xm3   sb    rb    xp    vss   sg13_lv_nmos  w=4u    l=0.2u   ng=2
-xm4   rb    sb    xn    vss   sg13_lv_nmos  w=4u    l=0.2u   ng=2
-xm5   sb    rb    vdd   vdd   sg13_lv_pmos  w=3u    l=0.2u   ng=2
-xm6   rb    sb    vdd   vdd   sg13_lv_pmos  w=3u    l=0.2u   ng=2
+* integrator reset
+xr1   dp    ck    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1  $ dp within 30 mV of vdd by the next edge
+xr2   dn    ck    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
 
-* precharge
-xm7   sb    ck    vdd   vdd   sg13_lv_pmos  w=2u    l=0.13u  ng=1
-xm8   rb    ck    vdd   vdd   sg13_lv_pmos  w=2u    l=0.13u  ng=1
-xm9   xp    ck    vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xm10  xn    ck    vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u  ng=1
+* charge-limited tail
+* The pair discharges dp and dn into ct, which starts each evaluation at 0 V.
+* Its current falls as ct rises, so the pair ends in weak inversion (high
+* gm/Id) and the drains settle near 0.6 V instead of collapsing to ground.
+xsw   p     ck    ct    vss   sg13_lv_nmos  w=3u     l=0.13u  ng=2  $ tail switch
+xct   vdd   ct    vdd   vdd   sg13_lv_pmos  w=8.4u   l=1u     ng=2  $ about 90 fF while ct is below 0.7 V
+xcr   ct    ckb   vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1  $ empties ct in precharge
+
+* latch tail
+xlt   lt    ckd   vdd   vdd   sg13_lv_pmos  w=10u    l=0.13u  ng=2  $ lt stays within 0.1 V of vdd
+
+* latch
+xlp1  op    on    lt    vdd   sg13_lv_pmos  w=7u     l=0.2u   ng=1  $ regenerates with outputs low
+xlp2  on    op    lt    vdd   sg13_lv_pmos  w=7u     l=0.2u   ng=1
+xln1  op    on    vss   vss   sg13_lv_nmos  w=0.5u   l=0.2u   ng=1  $ finishes the low side only
+xln2  on    op    vss   vss   sg13_lv_nmos  w=0.5u   l=0.2u   ng=1
+xld1  op    dp    vss   vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1  $ integrator to latch, high Vt
+xld2  on    dn    vss   vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1
+
+* latch kickback neutralisers
+xkd1  on    dp    on    vss   sg13_lv_nmos  w=2.8u   l=0.13u  ng=2  $ cancels op to dp through xld1
+xkd2  op    dn    op    vss   sg13_lv_nmos  w=2.8u   l=0.13u  ng=2
+
+* output inverters
+* They keep the state-dependent gate load of the SR latch off the latch nodes.
+xi1n  sb    op    vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1  $ low threshold, early fall
+xi1p  sb    op    vdd   vdd   sg13_lv_pmos  w=0.4u   l=0.13u  ng=1
+xi2n  rb    on    vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
+xi2p  rb    on    vdd   vdd   sg13_lv_pmos  w=0.4u   l=0.13u  ng=1
 
 * NAND SR latch
-xsp1  q     sb    vdd   vdd   sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
-xsp2  q     qb    vdd   vdd   sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
-xsn1  q     sb    sn1   vss   sg13_lv_nmos  w=1.5u  l=0.13u  ng=1
-xsn2  sn1   qb    vss   vss   sg13_lv_nmos  w=1.5u  l=0.13u  ng=1
-xrp1  qb    rb    vdd   vdd   sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
-xrp2  qb    q     vdd   vdd   sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
-xrn1  qb    rb    rn1   vss   sg13_lv_nmos  w=1.5u  l=0.13u  ng=1
-xrn2  rn1   q     vss   vss   sg13_lv_nmos  w=1.5u  l=0.13u  ng=1
+xs1p  q     sb    vdd   vdd   sg13_lv_pmos  w=1.2u   l=0.13u  ng=1  $ drives 10 fF and the load inverter
+xs2p  q     qb    vdd   vdd   sg13_lv_pmos  w=1.2u   l=0.13u  ng=1
+xs1n  sn    sb    vss   vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  $ sb at the bottom, load independent of state
+xs2n  q     qb    sn    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+xr1p  qb    rb    vdd   vdd   sg13_lv_pmos  w=0.6u   l=0.13u  ng=1  $ drives only the q gate
+xr2p  qb    q     vdd   vdd   sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
+xr1n  rn    rb    vss   vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+xr2n  qb    q     rn    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+
+* direct reset of the SR latch
+* The rising latch output also pulls the opposite NAND output low, so q falls
+* one gate after the decision instead of two; xs2p and xr2p yield to it.
+xf1   q     on    vss   vss   sg13_lv_nmos  w=1.5u   l=0.13u  ng=1  $ outdrives xs2p about threefold
+xf2   qb    op    vss   vss   sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
 
 .ends comparator

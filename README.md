@@ -29,7 +29,37 @@ The core (both TIAs, the post-amplifier and the offset loop) is the block that w
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/yerdo.toml`, run on 2026-12-20 on the schematic with estimated wire loads (the core is not drawn yet). The specification holds the binding rows on the extracted core, so none of these figures is signed off. Each figure is the worst over the three corners (tt; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 105 C) and, where a row has samples, over 20 fixed-seed mismatch samples at each corner.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Transimpedance at 10 MHz | >= 80 dBohm | 83.1 dBohm | slow_cold | met |
+| Bandwidth, -3 dB | >= 600 MHz | 680 MHz | slow_cold | met |
+| Input noise over 1 GHz (.noise, comparator in precharge) | <= 0.6 uA rms | 0.194 uA | fast_hot | met |
+| Supply tone 50 mVpp at 100 MHz, referred to the input, dark and at the 5 uA mean | <= 1 uApp | 0.33 uApp | slow_cold, sample 4 | met |
+| Residual offset after the loop, comparator included | <= 0.5 uA | 0.82 uA | fast_hot, sample 14 | missed, pending |
+| Bit errors, 127 bits PRBS7 at 10 uApp with the tone | 0 | 0 | every corner | met |
+| Bit errors at 10 uApp, typical corner (function_tt) | 0 | 0 | tt | met |
+| Supply power while receiving | <= 10 mW at tt | 2.03 mW | tt | met |
+| TIA loop phase margin | >= 45 deg | 68 deg | tt | met |
+| Offset loop phase margin | >= 45 deg | 90 deg | fast_hot | met |
+| Offset loop high-pass corner | <= 1 MHz | 675 kHz | fast_hot | met |
+| Bias settling after a 10 ns and a 100 us supply ramp | <= 5 us | 0.49 us | slow_cold, 10 ns ramp | met |
+| Model eye against the transistor eye | <= 15 % | none | | not built, pending |
+| Stretch: bandwidth | >= 800 MHz | 680 MHz | slow_cold | missed (stretch) |
+| Stretch: bit errors at 5 uApp | 0 | 0 | every corner | met (stretch) |
+
+The project adds rows of its own for the plan's budgets, measured in the same run.
+
+| Project row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Vds - Vdsat of every tail, pair and mirror output, at 1.08 V and 1.32 V | >= 0 mV | -119 mV | fast_hot at 1.08 V | missed, pending |
+| Comparator clock to output, 2 mV overdrive | <= 400 ps | 600 ps | slow_cold | missed, pending |
+| Comparator clock to output at tt | <= 250 ps | 484 ps | tt | missed, pending |
+| Comparator decisions at +/-2 mV | 0 errors | 0 | every corner | met |
+| Comparator offset | <= 5 mV | 8.1 mV | fast_hot, sample 12 | missed, pending |
+
+The eye at the comparator input is 165 mV at 10 uApp at tt, with the clock placed 984 ps into the bit by the bench's first pass (`make sim`, 2026-12-20, schematic).
 
 ## 3. Sign-off
 
