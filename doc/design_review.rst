@@ -2,7 +2,7 @@
 YERDO design review table
 =========================
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and were given only the specification, its locked limits and the plan. Each finding below came with a failing case worked by hand or against the kit's models, and each is covered by a bench or run of this project. A second reading of the plan later added cases S1 and S2, which concern the drawn core. Status figures come from the run named in the last column, on the schematic with estimated wire loads.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and were given only the specification, its locked limits and the plan. Each finding below came with a failing case worked by hand or against the kit's models, and each is covered by a bench or run of this project. A second reading of the plan later added cases S1 and S2, which concern the drawn core. Status figures come from the CI run of commit 3da0084 (``signoff run signoff/yerdo.toml``), or from the bench named beside them, on the schematic with estimated wire loads.
 
 1. Findings
 ===========
@@ -60,7 +60,7 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - Under-reports offset.
      - The offset bench adds the offset of a second comparator, ramped slowly at its pins in the same sample, and prints both parts.
      - Row ``offset``; project row ``comparator_offset``.
-     - Open: the row now includes the comparator and misses, at 0.82 uA at fast_hot; the comparator alone reaches 8.1 mV. Pending.
+     - Open: the row now includes the comparator and misses, at 0.91 uA at fast_hot, of which 12.4 mV is the comparator's. Pending.
    * - R8
      - "Below half the design current" lies within the corners' own spread, so a start-up that never releases passes at fast_hot.
      - Verification hole.

@@ -15,21 +15,21 @@ YERDO is an optical receiver front end for IHP SG13G2, built from sg13_lv MOS de
                                        [constant-gm bias + start-up] --> PA tails, loop
 ```
 
-The core (both TIAs, the post-amplifier and the offset loop) is the block that will be drawn. The top level adds the comparator and the bias.
+The core (both TIAs, the post-amplifier and the offset loop) is the block that will be drawn. The top level adds the comparator and the bias. Once the core is drawn, the `ac`, `noise` and `prbs` benches must take it from its extracted netlist at every corner and fail without it, while `supply` and `offset` keep the core schematic with its estimated wire loads; only the netlist for LVS leaves those loads out.
 
 | Cell | Ports | Function |
 |---|---|---|
 | `tia` | `in fb out vdd vss` | CMOS inverter with rppd feedback from `out` to `fb`, and a bleed resistor from `in` to vss that lifts the output above the trip point |
 | `postamp` | `inp inn outp outn ibn vdd vss` | Two resistively loaded NMOS stages, tails mirrored from the current into `ibn` |
 | `ocloop` | `sp sn ip in ibn vdd vss` | Senses the post-amplifier outputs through rppd dividers, integrates on MIM capacitors, sources a differential current into the TIA inputs |
-| `comparator` | `inp inn clk q vdd vss` | Clock buffer, modified StrongARM latch, NAND SR latch |
+| `comparator` | `inp inn clk q vdd vss` | Clock buffer, modified StrongARM with a separate integrating input stage (double tail), NAND SR latch |
 | `bias` | `ipa ioc vdd vss` | Beta-multiplier constant-gm bias with start-up, 50 uA and 20 uA at tt |
 | `core` | `inp inn op on ipa ioc vdd vss` | Two `tia`, `postamp` and `ocloop` |
 | `yerdo_rx` | `inp inn clk dout vdd vss` | `core`, `comparator` and `bias` |
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/yerdo.toml`, run on 2026-12-20 on the schematic with estimated wire loads (the core is not drawn yet). The specification holds the binding rows on the extracted core, so none of these figures is signed off. Each figure is the worst over the three corners (tt; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 105 C) and, where a row has samples, over 20 fixed-seed mismatch samples at each corner.
+The figures below come from `signoff run signoff/yerdo.toml` in the CI run of commit 3da0084 (`.ci/run` on a clean clone, 2026-12-20), on the schematic with estimated wire loads (the core is not drawn yet). The specification holds the binding rows on the extracted core, so none of these figures is signed off. Each figure is the worst over the three corners (tt; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 105 C) and, where a row has samples, over 20 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ The figures below come from `signoff run signoff/yerdo.toml`, run on 2026-12-20 
 | Bandwidth, -3 dB | >= 600 MHz | 680 MHz | slow_cold | met |
 | Input noise over 1 GHz (.noise, comparator in precharge) | <= 0.6 uA rms | 0.194 uA | fast_hot | met |
 | Supply tone 50 mVpp at 100 MHz, referred to the input, dark and at the 5 uA mean | <= 1 uApp | 0.33 uApp | slow_cold, sample 4 | met |
-| Residual offset after the loop, comparator included | <= 0.5 uA | 0.82 uA | fast_hot, sample 14 | missed, pending |
+| Residual offset after the loop, comparator included | <= 0.5 uA | 0.91 uA | fast_hot, sample 9 | missed, pending |
 | Bit errors, 127 bits PRBS7 at 10 uApp with the tone | 0 | 0 | every corner | met |
 | Bit errors at 10 uApp, typical corner (function_tt) | 0 | 0 | tt | met |
 | Supply power while receiving | <= 10 mW at tt | 2.03 mW | tt | met |
@@ -57,9 +57,9 @@ The project adds rows of its own for the plan's budgets, measured in the same ru
 | Comparator clock to output, 2 mV overdrive | <= 400 ps | 600 ps | slow_cold | missed, pending |
 | Comparator clock to output at tt | <= 250 ps | 484 ps | tt | missed, pending |
 | Comparator decisions at +/-2 mV | 0 errors | 0 | every corner | met |
-| Comparator offset | <= 5 mV | 8.1 mV | fast_hot, sample 12 | missed, pending |
+| Comparator offset, in the offset bench | <= 5 mV | 12.4 mV | fast_hot, sample 9 | missed, pending |
 
-The eye at the comparator input is 165 mV at 10 uApp at tt, with the clock placed 984 ps into the bit by the bench's first pass (`make sim`, 2026-12-20, schematic).
+The eye at the comparator input is 165 mV at 10 uApp at tt, with the clock placed 984 ps into the bit by the bench's first pass (`signoff sim signoff/yerdo.toml prbs --corner tt`, the command of `make sim`, 2026-12-20, schematic).
 
 ## 3. Sign-off
 

@@ -33,10 +33,10 @@ The benches write v(xdut.op) while the measurement looked for v(op). Fix: the re
 The OTA's sub-uA tail is a long, narrow mirror device (0.15/10 um) in strong inversion, whose model Vdsat reaches 0.41 V at fast_hot, while its drain sits at 0.29 V; the sense pair above it is short of Vds there too (headroom bench, fast_hot at 1.08 V, -119 mV). A reference diode widened to weak inversion (40/2 um) with a 0.4/2 um tail at the same density cleared the tail at fast_hot, but the lower OTA current at slow_cold raised the injector gates and pushed the injector tail 59 mV into triode there. That change was taken back. The OTA needs its own low-current reference, so the headroom row stays open.
 
 ## 11. Loop residual set by the sense dividers' mismatch
-With mismatch, the residual at op/on reached 10.2 mV (offset bench, fast_hot, sample 14), five times the nominal 2 mV. The sense dividers halve a common mode of about 1 V, so a 1 % ratio mismatch between the two sides leaves 5 mV at the sense pair, which the loop doubles at op/on. The offset row misses at 0.82 uA. Fix, for the next round: a sense path that takes the outputs' common mode without dividing it, such as a folded sense OTA, so that resistor matching no longer enters the offset.
+With mismatch, the residual at op/on reached 10.2 mV (offset bench, fast_hot, sample 14), five times the nominal 2 mV. The sense dividers halve a common mode of about 1 V, so a 1 % ratio mismatch between the two sides leaves 5 mV at the sense pair, which the loop doubles at op/on. The offset row misses, at 0.91 uA in the CI run of commit 3da0084, where the comparator's share is the larger. Fix, for the next round: a sense path that takes the outputs' common mode without dividing it, such as a folded sense OTA, so that resistor matching no longer enters the offset.
 
 ## 12. Comparator slower and with more offset than budgeted
-The first comparator showed an 11 mV offset with no mismatch at all (offset bench, tt). It was replaced by an integrating double-tail comparator with kickback neutralisers, whose nominal offset is 0.1 to 0.7 mV. That comparator takes 484 ps from clock to output at tt and 600 ps at slow_cold with 2 mV of overdrive (comparator bench), and its offset reaches 8.1 mV over 20 samples at fast_hot. Decisions still land inside the 1 ns cycle at every corner, so the PRBS rows are met, but the comparator rows stay open.
+The first comparator showed an 11 mV offset with no mismatch at all (offset bench, tt). It was replaced by an integrating double-tail comparator with kickback neutralisers, whose nominal offset is 0.1 to 0.7 mV. That comparator takes 484 ps from clock to output at tt and 600 ps at slow_cold with 2 mV of overdrive (comparator bench), and its offset reaches 12.4 mV over 20 samples at fast_hot (offset bench, CI run of commit 3da0084). Decisions still land inside the 1 ns cycle at every corner, so the PRBS rows are met, but the comparator rows stay open.
 
 ## 13. Offset ramp too short for one sample
 One fast_hot sample never flipped within the +/-12 mV ramp, so the offset rows could not be measured at all. Fix: the ramp now spans +/-25 mV at 0.4 mV a cycle, in about the same simulated time.
