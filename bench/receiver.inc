@@ -1,9 +1,6 @@
 *-------------------------------------------------------------------------------
 * receiver.inc  Receiver with detector, supply, clock and load
 *-------------------------------------------------------------------------------
-* Parameters a deck may set: imean_ua (mean differential photocurrent),
-* ipp_ua with a bit source on node bits, vtone (peak-to-peak on vdd),
-* clk_on (0 holds the clock low), tclk (clock delay).
 
 .include ../ip/core.sp
 .include ../ip/yerdo_rx.sp

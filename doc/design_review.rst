@@ -79,3 +79,8 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - The core schematic that ``supply`` and ``offset`` simulate keeps its estimated wire loads; only the netlist for LVS omits them.
      - The drawn core and its configuration.
      - Not built yet: the core is not drawn. Listed in the pending list.
+
+2. References
+=============
+
+The TIA equations (A.1) to (A.7) cited in the benches and the sizing are those of the appendix to chapter 3, "High-Sensitivity Differential Optical Receiver", of the thesis "Enhancing Performance of Analog Mixed Signal Circuits using Integrated Silicon-Photonics" (UC Berkeley, 2019).
