@@ -40,3 +40,11 @@ The first comparator showed an 11 mV offset with no mismatch at all (offset benc
 
 ## 13. Offset ramp too short for one sample
 One fast_hot sample never flipped within the +/-12 mV ramp, so the offset rows could not be measured at all. Fix: the ramp now spans +/-25 mV at 0.4 mV a cycle, in about the same simulated time.
+
+## 14. Comparator: StrongARM stalled at slow_cold, and the fixes on the way to the double tail
+These notes come from the comparator bench and scratch runs made while the comparator was designed. At slow_cold Vtn + abs(Vtp) is about 1.07 V on a 1.08 V supply, so a single-stack StrongARM's outputs stalled at mid-rail and 2 mV took over 500 ps or was not decided. Fix: a double-tail latch that regenerates while its outputs are still low. On the way:
+- Unequal NAND loads on the latch outputs made one side win every decision. Inverters now sit between the latch and the SR latch.
+- The NAND inputs' state-dependent capacitance caused hysteresis. The latch-driven NMOS now sits at the bottom of the stack.
+- Kickback through the 1.5 kohm source halved the input during integration. Half-width cross-coupled neutralising devices now cancel it.
+- A sizing search on nominal delay alone gave a latch that fired before the preamp had gain, with 10 to 50 mV of offset. Fix: the latch tail opens one gate later, and every sizing is checked on mismatch samples before it is accepted.
+- A mismatch run was voided when the +/-2 mV instance's own offset exceeded 2 mV and its tcq measure failed. Fix: tcq is measured only on edges where q toggled.
