@@ -1,89 +1,84 @@
 *-------------------------------------------------------------------------------
-* stability.sp  Phase margins of the TIA loop and the offset loop
+* stability.sp  Phase margins and DC gain of the TIA and offset loops
 *-------------------------------------------------------------------------------
-* Each loop is broken by Tian's double injection: a series voltage source
-* and a shunt current source at the break, run once each, and
-* T = (Tv*Ti - 1)/(Tv + Ti + 2). The core is written out here, with its
-* estimated wiring, so that a break can sit inside it.
+* Tian's double injection at the core's own ports: a series voltage source
+* and a shunt current source at each break, one injection per run, and
+* T = (Tv*Ti - 1)/(Tv + Ti + 2). Both breaks carry 0 V and 0 A at DC, so
+* every run sees the closed loops' operating point.
 
-.param vac=1 iac=0
+.include ../ip/core.sp
+.include ../ip/yerdo_rx.sp
+.param vtia=0 itia=0 voc=0 ioc=0
 
 * supply, bias and detector
 vdd   vdd   0     {vdd}
 vpdp  vpdp  0     {vdd}
 vpdn  vpdn  0     0
-xbias ipa   ioc   vdd   0     bias
-
-* core with the P TIA broken between fb and in
 cpdp  inp   vpdp  150f
 cpdn  inn   vpdn  150f
-xtp   inp   fbp   tp    vdd   0     tia
-xtn   inn   inn   tn    vdd   0     tia
-xpa   tp    tn    on    op    ipa   vdd   0     postamp
-xoc   op    on    inp   inn   ioc   vdd   0     ocloop
-xcmp  op    on    0     q     vdd   0     comparator
-cwip  inp   0     10f
-cwin  inn   0     10f
-cwtp  tp    0     15f
-cwtn  tn    0     15f
-cwop  op    0     10f
-cwon  on    0     10f
-vtb   inp   fbp   dc 0 ac {vac}
-itb   0     inp   dc 0 ac {iac}
+idkp  vpdp  inp   5n
+idkn  inn   vpdn  5n
+xbias ipa   ioc   vdd   0     bias
 
-* core with the offset loop broken at the injector outputs
-cpdp2 inp2  vpdp  150f
-cpdn2 inn2  vpdn  150f
-xtp2  inp2  inp2  tp2   vdd   0     tia
-xtn2  inn2  inn2  tn2   vdd   0     tia
-xpa2  tp2   tn2   on2   op2   ipa2  vdd   0     postamp
-xoc2  op2   on2   ip2   in2   ioc2  vdd   0     ocloop
-xcmp2 op2   on2   0     q2    vdd   0     comparator
-xbia2 ipa2  ioc2  vdd   0     bias
-cwip2 inp2  0     10f
-cwin2 inn2  0     10f
-cwtp2 tp2   0     15f
-cwtn2 tn2   0     15f
-cwop2 op2   0     10f
-cwon2 on2   0     10f
-vobp  inp2  ip2   dc 0 ac {vac/2}
-vobn  inn2  in2   dc 0 ac {-vac/2}
-iobp  0     inp2  dc 0 ac {iac/2}
-iobn  0     inn2  dc 0 ac {-iac/2}
+* core, TIA P broken at fbp, offset loop broken at ocp and ocn
+xcore inp   inn   fbp   inn   ocp   ocn   op    on    ipa   ioc   vdd   0     core
+xcmp  op    on    0     q     vdd   0     comparator
+vtb   inp   fbp   dc 0 ac {vtia}
+itb   0     inp   dc 0 ac {itia}
+vobp  inp   ocp   dc 0 ac {voc/2}
+vobn  inn   ocn   dc 0 ac {-voc/2}
+iobp  0     inp   dc 0 ac {ioc/2}
+iobn  0     inn   dc 0 ac {-ioc/2}
 
 .control
 op
 
-* voltage injection
-ac dec 40 1k 20g
-let tv_tia = -v(fbp)/v(inp)
-let tv_oc  = -(v(ip2) - v(in2))/(v(inp2) - v(inn2))
-
-* current injection
-alterparam vac = 0
-alterparam iac = 1
+* TIA loop, voltage then current
+alterparam vtia = 1
 reset
-op
-ac dec 40 1k 20g
+ac dec 20 1k 20g
+let tv_tia = -v(fbp)/v(inp)
+alterparam vtia = 0
+alterparam itia = 1
+reset
+ac dec 20 1k 20g
 let ti_tia = i(vtb)/(1 - i(vtb))
+let t_tia  = (ac1.tv_tia*ti_tia - 1)/(ac1.tv_tia + ti_tia + 2)
+
+* offset loop, from 0.1 Hz so that its DC gain is seen below the
+* integrator's pole
+alterparam itia = 0
+alterparam voc = 1
+reset
+ac dec 20 0.1 100meg
+let tv_oc  = -(v(ocp) - v(ocn))/(v(inp) - v(inn))
+alterparam voc = 0
+alterparam ioc = 1
+reset
+ac dec 20 0.1 100meg
 let iy     = i(vobp) - i(vobn)
 let ti_oc  = iy/(1 - iy)
+let t_oc   = (ac3.tv_oc*ti_oc - 1)/(ac3.tv_oc + ti_oc + 2)
 
-let t_tia  = (ac1.tv_tia*ti_tia - 1)/(ac1.tv_tia + ti_tia + 2)
-let t_oc   = (ac1.tv_oc*ti_oc - 1)/(ac1.tv_oc + ti_oc + 2)
+* TIA margin
+setplot ac2
 let mag_tia = mag(t_tia)
-let mag_oc  = mag(t_oc)
 let ph_tia = 180/pi*cph(t_tia)
-let ph_oc  = 180/pi*cph(t_oc)
-meas ac t0_oc find mag_oc at=1k
 meas ac ph0_tia find ph_tia at=1k
-meas ac ph0_oc find ph_oc at=1k
 meas ac fc_tia when mag_tia=1 fall=last
-meas ac fc_oc when mag_oc=1 fall=1
 meas ac phc_tia find ph_tia at=fc_tia
+
+* offset loop margin and gain at 1 Hz
+setplot ac4
+let mag_oc = mag(t_oc)
+let ph_oc  = 180/pi*cph(t_oc)
+meas ac oc_t0 find mag_oc at=1
+meas ac ph0_oc find ph_oc at=1
+meas ac fc_oc when mag_oc=1 fall=1
 meas ac phc_oc find ph_oc at=fc_oc
-* The phase at 1 kHz tells any whole turn that cph carried in.
-let tia_pm_deg = 180 + phc_tia - 360*floor(ph0_tia/360 + 0.5)
+
+* The phase at the low end tells any whole turn that cph carried in.
+let tia_pm_deg = 180 + ac2.phc_tia - 360*floor(ac2.ph0_tia/360 + 0.5)
 let oc_pm_deg  = 180 + phc_oc - 360*floor(ph0_oc/360 + 0.5)
 print tia_pm_deg oc_pm_deg
 .endc

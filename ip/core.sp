@@ -1,15 +1,16 @@
 *-------------------------------------------------------------------------------
 * core.sp  TIA pair, post-amplifier and offset loop
 *-------------------------------------------------------------------------------
-* op rises above on with light into inp. Wire loads are estimates until the
-* core is drawn.
+* op rises above on with light into inp. The level above joins fbp and ocp
+* to inp, fbn and ocn to inn, so that a bench can break either loop at a
+* port. Wire loads are estimates until the core is drawn.
 
-.subckt core inp inn op on ipa ioc vdd vss
+.subckt core inp inn fbp fbn ocp ocn op on ipa ioc vdd vss
 
-xtp   inp  inp  tp   vdd  vss  tia
-xtn   inn  inn  tn   vdd  vss  tia
+xtp   inp  fbp  tp   vdd  vss  tia
+xtn   inn  fbn  tn   vdd  vss  tia
 xpa   tp   tn   on   op   ipa  vdd  vss  postamp
-xoc   op   on   inp  inn  ioc  vdd  vss  ocloop
+xoc   op   on   ocp  ocn  ioc  vdd  vss  ocloop
 
 * estimated wiring
 cwip  inp  vss  10f

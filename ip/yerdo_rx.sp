@@ -5,7 +5,7 @@
 
 .subckt yerdo_rx inp inn clk dout vdd vss
 
-xcore inp  inn  op   on   ipa  ioc  vdd  vss  core
+xcore inp  inn  inp  inn  inp  inn  op   on   ipa  ioc  vdd  vss  core
 xcmp  op   on   clk  dout vdd  vss  comparator
 xbias ipa  ioc  vdd  vss  bias
 
