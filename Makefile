@@ -35,9 +35,10 @@ sweep: deps
 	done
 
 # each block's shortest bench at the crossings of the ranges
+CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_low,ff_cold_high,ss_passives_fast,ff_passives_slow
 crossings: deps
-	$(SIGNOFF) sim signoff/yerdo.toml ac tia headroom startup --corner fast_hot --at vdd=1.08
-	$(SIGNOFF) sim signoff/yerdo.toml ac tia headroom startup --corner slow_cold --at vdd=1.32
+	$(SIGNOFF) sim crossings/crossings.toml tia ac stability headroom startup comparator \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build

@@ -1,46 +1,85 @@
 *-------------------------------------------------------------------------------
-* offset.sp  Residual offset after the loop, comparator offset added
+* offset.sp  Residual input offset of the whole receiver, in place
 *-------------------------------------------------------------------------------
-* The receiver sits settled at the 5 uA mean. Beside it a second comparator,
-* with its own mismatch draw, is ramped slowly at its pins from sources of
-* the post-amplifier's output resistance; the input at its first '1' is its
-* offset.
+* The receiver sits settled at the 5 uA mean with its clock running. A short
+* differential current step decides one bit after two strong bits of the
+* opposite sign, and bisection finds the step at which dout changes. The
+* step is fast against the loop's high-pass, so the threshold is the offset
+* at the comparator's own input, comparator included, referred to the input.
+* Thresholds approached from a 0 and from a 1 are averaged, which cancels
+* the previous bit's memory and the settling of the strong bits.
 
 .include receiver.inc
-.param clk_on=0 imean_ua=5
+.param imean_ua=5 ipre_ua=-2 itry_ua=0
 
-* ramped comparator
-vrcm  rcm   0     {vdd - 0.2}
-vrp   rps   rcm   pwl(0 -12.5m 2n -12.5m 127n 12.5m)
-vrn   rcm   rns   pwl(0 -12.5m 2n -12.5m 127n 12.5m)
-rrp   rps   rinp  1.5k
-rrn   rns   rinn  1.5k
-vrck  rcks  0     pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
-rrck  rcks  rclk  100
-xcmpr rinp  rinn  rclk  rq    vdd   0     comparator
-xldr  rqb   rq    vddl  0     sg13g2_inv_1
-cldr  rq    0     10f
+* trial step
+* Strong bits reach the comparator for the edges at 1 and 2 ns, the trial
+* for the edges at 3 and 4 ns; dout is read after the one at 4 ns.
+vstep step  0     pwl(0 0 0.3n 0 0.4n {ipre_ua} 2.3n {ipre_ua} 2.4n {itry_ua})
+gstp  vpdp  inp   step  0     0.5u
+gstn  inn   vpdn  step  0     0.5u
 
 .control
 op
-let vres_mv = 1000*(v(xdut.op) - v(xdut.on))
-print vres_mv
+let half = 0.5*v(vdd)
+let vres = 1000*(v(xdut.op) - v(xdut.on))
+set vhalf = "$&half"
+set vres_mv = "$&vres"
 
-ac dec 10 1meg 100meg
+ac lin 1 10meg 10meg
 let zt = mag(v(xdut.op, xdut.on))
-meas ac zt_ohm find zt at=10meg
+set zt_ohm = "$&zt"
 
-* ramp: 0.4 mV a cycle over +/-25 mV
-tran 10p 129n
-* The ramp is read at its sources, clear of the kickback on rinp and rinn.
-let vin = v(rps) - v(rns)
-meas tran tflip when v(rq)=0.6 rise=1 from=3n
-meas tran vflip find vin at=tflip
-let vos_comp_mv = 1000*vflip - 0.2
-let vos_comp_abs_mv = abs(vos_comp_mv)
-print vos_comp_mv vos_comp_abs_mv
+* thresholds from below (after 0s) and from above (after 1s)
+* Loop state lives in shell variables, because every tran opens a new plot.
+set range = 2
+foreach pre -2 2
+  alterparam ipre_ua = $pre
+  set lo = -$range
+  set hi = $range
+  foreach trial 1 2 3 4 5 6 7
+    let mid = ($lo + $hi)/2
+    set mid = "$&mid"
+    alterparam itry_ua = $mid
+    reset
+    tran 10p 5n
+    meas tran dout_end find v(dout) at=4.9n
+    if dout_end > $vhalf
+      set hi = $mid
+    else
+      set lo = $mid
+    end
+  end
+  let thr = ($lo + $hi)/2
+  if $pre < 0
+    set thr_rise = "$&thr"
+  else
+    set thr_fall = "$&thr"
+  end
+end
 
-let ios_ua = (abs(op1.vres_mv) + abs(vos_comp_mv))*1e-3/ac1.zt_ohm*1e6
-print ios_ua
+* A threshold at the end of the range means the step never crossed it.
+let thr_rise_ua = $thr_rise
+let thr_fall_ua = $thr_fall
+print thr_rise_ua thr_fall_ua
+let beyond = (abs(thr_rise_ua) + 0.01 gt $range) + (abs(thr_fall_ua) + 0.01 gt $range)
+if beyond > 0
+  echo "offset beyond the +/-2 uA search range"
+else
+  let step_ua = (thr_rise_ua + thr_fall_ua)/2
+  let vres_mv = $vres_mv
+  let ios_loop_ua = vres_mv*1e-3/$zt_ohm*1e6
+  let ios_signed_ua = -step_ua
+  let ios_ua = abs(step_ua)
+  let vos_comp_mv = vres_mv + $zt_ohm*step_ua*1e-3
+  let vos_comp_abs_mv = abs(vos_comp_mv)
+  echo "vres_mv = $&vres_mv"
+  echo "ios_loop_ua = $&ios_loop_ua"
+  echo "ios_signed_ua = $&ios_signed_ua"
+  echo "ios_ua = $&ios_ua"
+  echo "vos_comp_mv = $&vos_comp_mv"
+  echo "vos_comp_abs_mv = $&vos_comp_abs_mv"
+end
+quit
 .endc
 .end
