@@ -5,9 +5,32 @@
 * its @-reference through a variable, which ngspice accepts only this way. The kit's vdss is the model's
 * own saturation voltage, which in weak inversion is larger than the few
 * kT/q that the device needs, so the figure errs on the safe side.
+*
+* The receiver is built here from the core's schematic leaves, because
+* device probes do not survive extraction. The extraction holds only
+* capacitance, so the drawn core has this same operating point.
 
-.include receiver.inc
+.include ../ip/tia.sp
+.include ../ip/postamp.sp
+.include ../ip/ocloop.sp
+.include fixture.inc
 .param clk_on=0 imean_ua=5
+
+* receiver from leaves, instance names as in core and yerdo_rx
+.subckt core_leaves inp inn op on ipa ioc vdd vss
+xtp   inp  inp  tp   vdd  vss  tia
+xtn   inn  inn  tn   vdd  vss  tia
+xpa   tp   tn   on   op   ipa  vdd  vss  postamp
+xoc   op   on   inp  inn  ioc  vdd  vss  ocloop
+.ends core_leaves
+
+.subckt receiver_leaves inp inn clk dout vdd vss
+xcore inp  inn  op   on   ipa  ioc  vdd  vss  core_leaves
+xcmp  op   on   clk  dout vdd  vss  comparator
+xbias ipa  ioc  vdd  vss  bias
+.ends receiver_leaves
+
+xdut  inp   inn   clk   dout  vdd   0     receiver_leaves
 
 .control
 op

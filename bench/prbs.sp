@@ -6,6 +6,10 @@
 .include prbs7.inc
 .param ipp_ua=10 vtone=50m
 
+* comparator aperture after the clock's mid-swing crossing, ps
+* The post command reads the eye over the same window.
+.csparam aperture_mid_ps=70
+
 * photocurrent of the bits
 * The bit source starts at 0.5, so the operating point is the settled mean.
 gbp   vpdp  inp   bits  0  {ipp_ua*0.5u}
@@ -18,7 +22,8 @@ op
 
 * first pass: eye centre
 * The zero crossings of op - on after the first bits give the eye's edge;
-* their circular mean plus half a bit is where the clock must sample.
+* their circular mean plus half a bit is where the comparator's aperture
+* must sit, so the clock edge goes that much earlier.
 tran 10p 42n
 let vd = v(xdut.op) - v(xdut.on)
 let sumc = 0
@@ -36,9 +41,10 @@ if sumc < 0
 end
 let centre = edge + 0.5
 let centre = centre - floor(centre)
-let clk_phase_ps = centre*1000
+let tdel = centre*1n - 20p - aperture_mid_ps*1p
+let tdel = tdel - 1n*floor(tdel/1n)
+let clk_phase_ps = (tdel + 20p)*1e12
 print clk_phase_ps
-let tdel = centre*1n - 20p
 alterparam tclk = $&tdel
 reset
 

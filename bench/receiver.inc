@@ -1,35 +1,9 @@
 *-------------------------------------------------------------------------------
-* receiver.inc  Receiver with detector, supply, clock and load
+* receiver.inc  Receiver in its fixture
 *-------------------------------------------------------------------------------
 
 .include ../ip/core.sp
 .include ../ip/yerdo_rx.sp
+.include fixture.inc
 
-.param imean_ua=0 ipp_ua=0 vtone=0 clk_on=1 tclk=0
-
-* supply with tone
-vdd   vdd   0     dc {vdd} sin({vdd} {vtone/2} 100meg)
-
-* split detector
-* Half P sources its current into inp from a clean bias, half N sinks it
-* from inn; 150 fF and 5 nA dark current each.
-vpdp  vpdp  0     {vdd}
-vpdn  vpdn  0     0
-cpdp  inp   vpdp  150f
-cpdn  inn   vpdn  150f
-idkp  vpdp  inp   5n
-idkn  inn   vpdn  5n
-imp   vpdp  inp   dc {imean_ua*0.5u} ac 0.5
-imn   inn   vpdn  dc {imean_ua*0.5u} ac 0.5
-
-* clock through 100 ohm, 40 ps edges
-vck   cks   0     pulse(0 {clk_on*vdd} {tclk} 40p 40p 460p 1n)
-rck   cks   clk   100
-
-* receiver and load
-* The load inverter has a supply of its own, so that the receiver's power
-* is the current of vdd alone.
 xdut  inp   inn   clk   dout  vdd   0     yerdo_rx
-vddl  vddl  0     {vdd}
-xld   doutb dout  vddl  0     sg13g2_inv_1
-cld   dout  0     10f

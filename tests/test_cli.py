@@ -62,6 +62,20 @@ def test_prbs_too_few_decisions_exits_1(prbs_file, bits, capsys):
     assert_failed(*run(["prbs", p, "--bits", "200"], capsys))
 
 
+def test_prbs_aperture_in_ps(prbs_file, bits, capsys):
+    # the bit boundary is 500 ps after the edge, its ramp 200 ps
+    p = prbs_file(bits, 0.2 * (bits - 0.5))
+    status, lines, err = run(["prbs", p, "--aperture", "0", "550"], capsys)
+    assert status == 0 and err == ""
+    assert float(figures(lines)["eye_mv"]) == pytest.approx(100, abs=0.5)
+
+
+@pytest.mark.parametrize("aperture", [["120", "20"], ["20", "x"], ["20"]])
+def test_prbs_bad_aperture_exits_1(prbs_file, bits, capsys, aperture):
+    p = prbs_file(bits, 0.2 * (bits - 0.5))
+    assert_failed(*run(["prbs", p, "--aperture", *aperture], capsys))
+
+
 # supply
 @pytest.mark.parametrize("dark, mean", [(0.4, 0.7), (0.7, 0.4)])
 @pytest.mark.parametrize("order", [1, -1])

@@ -115,3 +115,36 @@ def test_eye_of_inverted_signal_closed(prbs_file, bits):
     # polarity is fixed: no latency turns an inverted eye open
     eye = figures(prbs_file(bits, -vdiff(bits)))[1]
     assert eye == pytest.approx(-100.0, rel=1e-3)
+
+
+# eye over the aperture
+@pytest.mark.parametrize("end, eye", [(450e-12, 100.0), (550e-12, 50.0),
+                                      (600e-12, 0.0)])
+def test_aperture_reaching_the_next_bit(prbs_file, bits, end, eye):
+    # the next bit boundary is half a UI after the edge, its ramp 200 ps
+    got = figures(prbs_file(bits, vdiff(bits)), aperture=(0.0, end))[1]
+    assert got == pytest.approx(eye, abs=0.2)
+
+
+def test_aperture_sees_a_dip_the_edge_misses(prbs_file, bits):
+    # a 40 ps kick 80 ps after every edge halves each bit's value
+    p = prbs_file(bits, vdiff(bits))
+    w = read_wrdata(p)
+    edges, _ = clock_edges(w["time"], w["v(clk)"])
+    t = w["time"]
+    near = np.zeros_like(t, dtype=bool)
+    for e in edges:
+        near |= (t > e + 60e-12) & (t < e + 100e-12)
+    for name in ("v(op)", "v(on)"):
+        w[name] = np.where(near, 0.5 * (w[name] - 0.6) + 0.6, w[name])
+    edge = prbs_figures(w)[1]
+    window = prbs_figures(w, aperture=(0.0, 150e-12))[1]
+    assert edge == pytest.approx(100.0, rel=1e-3)
+    assert window == pytest.approx(50.0, abs=0.5)
+
+
+@pytest.mark.parametrize("aperture", [(100e-12, 50e-12), (-10e-12, 50e-12),
+                                      (0.0, 1e-9)])
+def test_aperture_out_of_order_fails(prbs_file, bits, aperture):
+    with pytest.raises(ValueError, match="aperture"):
+        figures(prbs_file(bits, vdiff(bits)), aperture=aperture)

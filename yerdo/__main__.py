@@ -49,6 +49,9 @@ def parse(argv):
     q.add_argument("wave")
     q.add_argument("--bits", type=int, default=PERIOD)
     q.add_argument("--ui", type=float, default=1e-9)
+    q.add_argument("--aperture", type=float, nargs=2, default=(0.0, 0.0),
+                   metavar=("START", "END"),
+                   help="window after each clock edge for the eye, ps")
 
     # supply
     q = sub.add_parser("supply", help="input-referred supply tone")
@@ -80,8 +83,9 @@ def run(argv):
             f.write(text)
         return []
     if args.cmd == "prbs":
+        aperture = tuple(1e-12 * a for a in args.aperture)
         errors, eye_mv = prbs_figures(read_wrdata(args.wave),
-                                      args.ui, args.bits)
+                                      args.ui, args.bits, aperture)
         return [f"errors = {errors}", f"eye_mv = {eye_mv:.6g}"]
 
     # supply

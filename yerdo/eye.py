@@ -5,8 +5,9 @@
 
 The comparator samples on the rising crossings of clk at half its swing.
 The decision of edge k is dout read just before edge k+1; the eye is
-v(op) - v(on) at edge k itself.  Both are aligned to the reference at
-every cyclic latency.
+v(op) - v(on) over the comparator's aperture after edge k, the worst
+value of each bit within it.  Both are aligned to the reference at every
+cyclic latency.
 """
 
 import numpy as np
@@ -15,6 +16,7 @@ from .prbs import PERIOD, prbs7
 from .wrdata import net
 
 GUARD = 0.05      # UI before the next edge
+APERTURE_STEP = 1e-12
 REARM = 0.25      # clk must fall below this fraction of its swing
 PERIOD_TOL = 0.02  # clock period against --ui
 MIN_BITS = 8      # a shorter window of PRBS7 may hold no zero
@@ -86,22 +88,40 @@ def bit_errors(dec):
     return int((ref != dec[None, :]).sum(axis=1).min())
 
 
-def eye_height(vdiff):
-    """Return the largest eye over all latencies, in the unit of vdiff.
+def eye_height(low, high=None):
+    """Return the largest eye over all latencies, in the unit of the input.
 
-    Eye = min over '1' bits minus max over '0' bits; negative if closed.
+    low and high are each bit's least and greatest value in the aperture.
+    Eye = min over '1' bits of low minus max over '0' bits of high;
+    negative if closed.
     """
-    ref = references(vdiff.size)
-    ones = np.where(ref == 1, vdiff[None, :], np.inf).min(axis=1)
-    zeros = np.where(ref == 0, vdiff[None, :], -np.inf).max(axis=1)
+    high = low if high is None else high
+    ref = references(low.size)
+    ones = np.where(ref == 1, low[None, :], np.inf).min(axis=1)
+    zeros = np.where(ref == 0, high[None, :], -np.inf).max(axis=1)
     return float((ones - zeros).max())
 
 
-def prbs_figures(wave, ui=1e-9, bits=PERIOD):
-    """Return (errors, eye_mv) from a Waveform with clk, dout, op, on."""
+def aperture_offsets(aperture, ui):
+    """Return the times after an edge at which the eye is read."""
+    start, end = (float(a) for a in aperture)
+    if not 0 <= start <= end < ui:
+        raise ValueError(f"aperture {start:.4g} to {end:.4g} s must lie "
+                         f"within one UI after the edge")
+    count = int(round((end - start) / APERTURE_STEP)) + 1
+    return np.linspace(start, end, count)
+
+
+def prbs_figures(wave, ui=1e-9, bits=PERIOD, aperture=(0.0, 0.0)):
+    """Return (errors, eye_mv) from a Waveform with clk, dout, op, on.
+
+    aperture is the window (start, end) after each clock edge, in s.
+    """
     t = wave["time"]
     clk, dout = net(wave, "clk"), net(wave, "dout")
     vdiff = net(wave, "op") - net(wave, "on")
+    offsets = aperture_offsets(aperture, ui)
     edges, dec = sample_decisions(t, clk, dout, ui, bits)
-    eye = eye_height(np.interp(edges, t, vdiff))
+    seen = np.interp(edges[:, None] + offsets[None, :], t, vdiff)
+    eye = eye_height(seen.min(axis=1), seen.max(axis=1))
     return bit_errors(dec), 1e3 * eye
