@@ -1,6 +1,6 @@
-*-------------------------------------------------------------
+*-------------------------------------------------------------------------------
 * prbs7.inc  PRBS7 bit levels, generated: do not edit
-*-------------------------------------------------------------
+*-------------------------------------------------------------------------------
 * made by: python3 -m yerdo pwl --bits 300 --ui 1e-9 --edge 125e-12 --start 2e-9 --out bench/prbs7.inc
 * 300 bits of 1e-09 s, 1.25e-10 s edges (0-100 %), level 0.5 until 2e-09 s
 vbits bits 0 pwl(

@@ -1,6 +1,6 @@
-*-------------------------------------------------------------
+*-------------------------------------------------------------------------------
 * startup.sp  Bias start-up after a supply ramp
-*-------------------------------------------------------------
+*-------------------------------------------------------------------------------
 .param   tramp_us = 0.01
 .csparam tramp_us = {tramp_us}
 

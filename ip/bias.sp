@@ -1,6 +1,6 @@
-*-------------------------------------------------------------
+*-------------------------------------------------------------------------------
 * bias.sp  Constant-gm bias with start-up
-*-------------------------------------------------------------
+*-------------------------------------------------------------------------------
 .subckt bias ipa ioc vdd vss
 
 * core nmos, 1:4

@@ -1,6 +1,6 @@
-# -------------------------------------------------------------
+#-------------------------------------------------------------------------------
 # conftest.py  Synthetic ngspice waveforms for the known-answer tests
-# -------------------------------------------------------------
+#-------------------------------------------------------------------------------
 """Builders of wrdata files that look like the benches' runs.
 
 Time steps are random (5-40 ps) and land on every corner of the

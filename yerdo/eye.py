@@ -1,6 +1,6 @@
-# -------------------------------------------------------------
+#-------------------------------------------------------------------------------
 # eye.py  Bit errors and eye height against PRBS7
-# -------------------------------------------------------------
+#-------------------------------------------------------------------------------
 """Decisions and eye height of a clocked receiver against PRBS7.
 
 The comparator samples on the rising crossings of clk at half its swing.

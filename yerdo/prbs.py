@@ -1,6 +1,6 @@
-# -------------------------------------------------------------
+#-------------------------------------------------------------------------------
 # prbs.py  PRBS7 sequence and its PWL bit source
-# -------------------------------------------------------------
+#-------------------------------------------------------------------------------
 """PRBS7 of x^7 + x^6 + 1 and the PWL include that feeds it to a bench."""
 
 import numpy as np
@@ -59,7 +59,7 @@ def pwl_text(nbits, ui, edge, start, command):
     """Return the include file text: one source vbits from node bits."""
     times, levels = pwl_points(nbits, ui, edge, start)
     pairs = [f"{_ns(t)} {v:g}" for t, v in zip(times, levels)]
-    rule = "*" + "-" * 61
+    rule = "*" + "-" * 79
     out = [rule,
            "* prbs7.inc  PRBS7 bit levels, generated: do not edit",
            rule,

@@ -1,6 +1,6 @@
-# -------------------------------------------------------------
+#-------------------------------------------------------------------------------
 # wrdata.py  Reader for ngspice wrdata waveform files
-# -------------------------------------------------------------
+#-------------------------------------------------------------------------------
 """Read ngspice wrdata files written with wr_singlescale and wr_vecnames.
 
 The first line names the columns: the scale (time or frequency), then one

@@ -1,6 +1,6 @@
-*-------------------------------------------------------------
+*-------------------------------------------------------------------------------
 * wrdata.sp  RC decks that write the reader's test cases
-*-------------------------------------------------------------
+*-------------------------------------------------------------------------------
 * run: cd tests/cases && ngspice -b wrdata.sp
 * low pass, pole at 1/(2 pi 1k 1p) = 159 MHz
 vin   in   0    dc 0  ac 1  pulse(0 1 0.2n 0.1n 0.1n 1n 4n)
