@@ -3,7 +3,11 @@
 *-------------------------------------------------------------------------------
 * One TIA closed with its detector half and a post-amplifier input. A*fa is
 * gm over the output node's capacitance, from the kit's own device values.
-* Rf_max of (A.4) is for a 0.9 GHz TIA bandwidth.
+* Rf_max of (A.4) is for a 0.9 GHz TIA bandwidth. The leaves come from
+* their schematics, also once the core is drawn.
+
+.include ../ip/tia.sp
+.include ../ip/postamp.sp
 
 vdd   vdd   0     {vdd}
 vpd   vpd   0     {vdd}
