@@ -3,7 +3,7 @@
 *-------------------------------------------------------------------------------
 * The including deck places the receiver as xdut between these nets.
 
-.param imean_ua=0 ipp_ua=0 vtone=0 clk_on=1 tclk=0
+.param imean_ua=0 ipp_ua=0 vtone=0 clk_on=1 clk_hold=0 tclk=0
 
 * supply with tone
 vdd   vdd   0     dc {vdd} sin({vdd} {vtone/2} 100meg)
@@ -21,7 +21,8 @@ imp   vpdp  inp   dc {imean_ua*0.5u} ac 0.5
 imn   inn   vpdn  dc {imean_ua*0.5u} ac 0.5
 
 * clock through 100 ohm, 40 ps edges
-vck   cks   0     pulse(0 {clk_on*vdd} {tclk} 40p 40p 460p 1n)
+* With clk_on=0 it holds the level of clk_hold, for the small-signal benches.
+vck   cks   0     pulse({clk_hold*vdd} {clk_on*vdd} {tclk} 40p 40p 460p 1n)
 rck   cks   clk   100
 
 * load

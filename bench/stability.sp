@@ -8,7 +8,7 @@
 
 .include ../ip/core.sp
 .include ../ip/yerdo_rx.sp
-.param vtia=0 itia=0 voc=0 ioc=0
+.param vtp=0 itp=0 vtn=0 itn=0 voc=0 ioc=0
 
 * supply, bias and detector
 vdd   vdd   0     {vdd}
@@ -20,11 +20,15 @@ idkp  vpdp  inp   5n
 idkn  inn   vpdn  5n
 xbias ipa   ioc   vdd   0     bias
 
-* core, TIA P broken at fbp, offset loop broken at ocp and ocn
-xcore inp   inn   fbp   inn   ocp   ocn   op    on    ipa   ioc   vdd   0     core
+* core with each TIA broken at its fb port and the offset loop at ocp, ocn
+* The loop's two halves are driven in antiphase, so that neither injector
+* closes it around the break.
+xcore inp   inn   fbp   fbn   ocp   ocn   op    on    ipa   ioc   vdd   0     core
 xcmp  op    on    0     q     vdd   0     comparator
-vtb   inp   fbp   dc 0 ac {vtia}
-itb   0     inp   dc 0 ac {itia}
+vtbp  inp   fbp   dc 0 ac {vtp}
+itbp  0     inp   dc 0 ac {itp}
+vtbn  inn   fbn   dc 0 ac {vtn}
+itbn  0     inn   dc 0 ac {itn}
 vobp  inp   ocp   dc 0 ac {voc/2}
 vobn  inn   ocn   dc 0 ac {-voc/2}
 iobp  0     inp   dc 0 ac {ioc/2}
@@ -33,21 +37,32 @@ iobn  0     inn   dc 0 ac {-ioc/2}
 .control
 op
 
-* TIA loop, voltage then current
-alterparam vtia = 1
+* TIA loops, voltage then current
+alterparam vtp = 1
 reset
 ac dec 20 1k 20g
 let tv_tia = -v(fbp)/v(inp)
-alterparam vtia = 0
-alterparam itia = 1
+alterparam vtp = 0
+alterparam itp = 1
 reset
 ac dec 20 1k 20g
-let ti_tia = i(vtb)/(1 - i(vtb))
+let ti_tia = i(vtbp)/(1 - i(vtbp))
 let t_tia  = (ac1.tv_tia*ti_tia - 1)/(ac1.tv_tia + ti_tia + 2)
+alterparam itp = 0
+alterparam vtn = 1
+reset
+ac dec 20 1k 20g
+let tv_tia = -v(fbn)/v(inn)
+alterparam vtn = 0
+alterparam itn = 1
+reset
+ac dec 20 1k 20g
+let ti_tia = i(vtbn)/(1 - i(vtbn))
+let t_tia  = (ac3.tv_tia*ti_tia - 1)/(ac3.tv_tia + ti_tia + 2)
 
 * offset loop, from 0.1 Hz so that its DC gain is seen below the
 * integrator's pole
-alterparam itia = 0
+alterparam itn = 0
 alterparam voc = 1
 reset
 ac dec 20 0.1 100meg
@@ -58,18 +73,22 @@ reset
 ac dec 20 0.1 100meg
 let iy     = i(vobp) - i(vobn)
 let ti_oc  = iy/(1 - iy)
-let t_oc   = (ac3.tv_oc*ti_oc - 1)/(ac3.tv_oc + ti_oc + 2)
+let t_oc   = (ac5.tv_oc*ti_oc - 1)/(ac5.tv_oc + ti_oc + 2)
 
-* TIA margin
-setplot ac2
-let mag_tia = mag(t_tia)
-let ph_tia = 180/pi*cph(t_tia)
-meas ac ph0_tia find ph_tia at=1k
-meas ac fc_tia when mag_tia=1 fall=last
-meas ac phc_tia find ph_tia at=fc_tia
+* TIA margins
+foreach side 2 4
+  setplot ac$side
+  let mag_tia = mag(t_tia)
+  let ph_tia = 180/pi*cph(t_tia)
+  meas ac ph0_tia find ph_tia at=1k
+  meas ac fc_tia when mag_tia=1 fall=last
+  meas ac phc_tia find ph_tia at=fc_tia
+  let pm = 180 + phc_tia - 360*floor(ph0_tia/360 + 0.5)
+  set pm_$side = "$&pm"
+end
 
 * offset loop margin and gain at 1 Hz
-setplot ac4
+setplot ac6
 let mag_oc = mag(t_oc)
 let ph_oc  = 180/pi*cph(t_oc)
 meas ac oc_t0 find mag_oc at=1
@@ -78,7 +97,7 @@ meas ac fc_oc when mag_oc=1 fall=1
 meas ac phc_oc find ph_oc at=fc_oc
 
 * The phase at the low end tells any whole turn that cph carried in.
-let tia_pm_deg = 180 + ac2.phc_tia - 360*floor(ac2.ph0_tia/360 + 0.5)
+let tia_pm_deg = min($pm_2, $pm_4)
 let oc_pm_deg  = 180 + phc_oc - 360*floor(ph0_oc/360 + 0.5)
 print tia_pm_deg oc_pm_deg
 .endc

@@ -67,6 +67,72 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - Settling to within 2 % of the same corner's operating point, solved from the started state, with the start-up device below 1 % of the core current, timed from the ramp's end.
      - Row ``bias_startup``; planted fault ``bias_startup_stuck`` (start-up sense gate on the wrong node).
      - Closed on the schematic: settling 0.49 us worst; the planted fault turns the row into a failure (faults check passed).
+   * - R9
+     - A flat extracted core cannot be broken inside, so a stability bench that writes the core out again from its leaves keeps simulating the schematic once the core is drawn.
+     - Blocks the TIA and offset loop stability rows on the drawn core.
+     - The core brings out ``fbp``, ``fbn`` (far ends of the feedback resistors) and ``ocp``, ``ocn`` (injector outputs), which ``yerdo_rx`` joins to ``inp`` and ``inn``; each joined pair lies side by side in the layout.
+     - Bench ``stability``, which breaks both loops at these ports on the one core every bench includes; rows ``tia_stability``, ``oc_stability``.
+     - STATUS_R9
+   * - R10
+     - At fast_hot and 1.08 V the first loop's OTA left saturation (sense pair gm/gds 1.6 and 3.1, tail 2.1), its DC gain fell from 42.6 to 2.5 and 16.6 mV stayed at op/on, while the phase margin row still passed.
+     - Blocks the offset row inside the supply range.
+     - The OTA gets its own weak-inversion reference, and project rows hold the loop gain at both supply ends and the offset at fast_hot and 1.08 V.
+     - Project rows ``oc_loop_gain`` (bench ``stability``, at 1.08 V and 1.32 V) and ``offset_low_supply`` (bench ``offset``, 20 samples).
+     - STATUS_R10
+   * - R11
+     - The sense dividers halve a 1 V common mode, so a 1 % ratio mismatch leaves 5 mV at the sense pair and 10 mV at op/on.
+     - Blocks the offset row.
+     - No resistive divider in the sense path; an OTA that takes the outputs' own common mode; DC loop gain of at least 200.
+     - Row ``offset``; project row ``oc_loop_gain``.
+     - STATUS_R11
+   * - R12
+     - The comparator's offset was ramped at vdd - 0.2 V, away from the real op/on common mode, and in one direction only, which carries up to 1.9 mV of hysteresis.
+     - Misleads the offset row.
+     - The offset is taken on the receiver's own comparator, in place at its own common mode, as the midpoint of thresholds approached from a 0 and from a 1.
+     - Bench ``offset``; row ``offset``; project row ``comparator_offset``.
+     - STATUS_R12
+   * - R13
+     - The tail node starts each evaluation at 0 V, so the op/on common mode drops 110 mV during integration and the differential falls by a third; the eye was read at the clock edge.
+     - Eye about 30 % optimistic.
+     - The eye is read over the comparator's aperture and the clock is placed by it; the common-mode kick is cut in the comparator.
+     - Bench ``prbs`` (``eye_mv`` over the aperture); bench ``comparator`` (``kick_mv``), project row ``comparator_kick``.
+     - STATUS_R13
+   * - R14
+     - At slow_cold 26 to 32 mV of the previous decision is left on dp and dn at the next edge, and the latch output is still at 0.37 V 800 ps after it.
+     - Risk of bit errors from a memory of the previous bit.
+     - Complete reset of the integrator and latch before the next edge.
+     - Bench ``comparator`` with a repeated and an alternating 2 mV pattern (``carry_mv``), project row ``comparator_carry``.
+     - STATUS_R14
+   * - R15
+     - Without the divider a PMOS-loaded five-transistor OTA has 39 mV of pair Vds and a gain of 3.9 at slow_cold and 1.08 V.
+     - Blocks the loop gain and offset rows.
+     - A folded-cascode OTA whose fold node is biased from a replica of the pair's source, with PMOS cascodes.
+     - Project rows ``oc_loop_gain`` and ``headroom`` (fold and cascode devices included).
+     - STATUS_R15
+   * - R16
+     - Dropping the divider doubles the sense gain and the high-pass corner (675 kHz would become 1350 kHz at fast_hot).
+     - Blocks the high-pass corner row.
+     - Integrating capacitors scaled with the sense gain.
+     - Row ``oc_corner``.
+     - STATUS_R16
+   * - R17
+     - A loop gain read at 1 kHz cannot show 200, because the integrator's pole lies at 1 to 3 kHz.
+     - A loop-gain row that can never pass, or reads the wrong thing.
+     - The offset loop's sweep starts at 0.1 Hz and its gain is read at 1 Hz.
+     - Bench ``stability`` (``oc_t0``); project row ``oc_loop_gain``.
+     - STATUS_R17
+   * - R18
+     - Device probes such as @n.xdut.xcore.xpa.xt1 fail on the extracted core and void the run; sizing benches instantiate leaves that are no longer listed.
+     - Fails CI once the core is drawn.
+     - The headroom bench builds its receiver from the core's schematic leaves, which a capacitance-only extraction leaves at the same operating point; the sizing bench includes its own leaves.
+     - Benches ``headroom`` and ``tia`` on the drawn core in CI.
+     - STATUS_R18
+   * - R19
+     - Ramps in both directions would cost about 2 minutes a sample over 60 samples, pushing CI to about 36 minutes.
+     - CI over its time aim.
+     - Thresholds by bisection with alterparam and reset, each trial after strong bits of the opposite sign; the comparator bench has no offset ramp.
+     - Bench ``offset``; CPU time of each bench in the CI run.
+     - STATUS_R19
    * - S1
      - Once the core is drawn, ``ac``, ``noise`` and ``prbs`` could still run on the schematic, whose wire loads are gone, and pass a bandwidth that the extracted core misses (630 MHz becoming about 595 MHz with 40 fF more at PA1's output).
      - Would pass a missed row.
