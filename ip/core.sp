@@ -3,7 +3,11 @@
 *-------------------------------------------------------------------------------
 * op rises above on with light into inp. The level above joins fbp and ocp
 * to inp, fbn and ocn to inn, so that a bench can break either loop at a
-* port. Wire loads are estimates until the core is drawn.
+* port. Wire loads come from the drawn core's extraction.
+
+.include tia.sp
+.include postamp.sp
+.include ocloop.sp
 
 .subckt core inp inn fbp fbn ocp ocn op on ipa ioc vdd vss
 
@@ -11,13 +15,5 @@ xtp   inp  fbp  tp   vdd  vss  tia
 xtn   inn  fbn  tn   vdd  vss  tia
 xpa   tp   tn   on   op   ipa  vdd  vss  postamp
 xoc   op   on   ocp  ocn  ioc  vdd  vss  ocloop
-
-* estimated wiring
-cwip  inp  vss  10f
-cwin  inn  vss  10f
-cwtp  tp   vss  15f
-cwtn  tn   vss  15f
-cwop  op   vss  10f
-cwon  on   vss  10f
 
 .ends core

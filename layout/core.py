@@ -1,0 +1,525 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# core.py  Layout of the YERDO core from the kit PCells
+# ------------------------------------------------------------------------------
+# Run from the project root: $PYTHON_EXE layout/core.py
+
+import os
+import sys
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+os.environ.setdefault("KLAYOUT_PATH", kit)
+sys.path[:0] = [os.path.join(kit, "python"),
+                os.path.join(kit, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+OUT = "build/layout/core.gds"
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+
+ACTIV   = (1, 0)
+POLY    = (5, 0)
+CONT    = (6, 0)
+NWELL   = (31, 0)
+METAL   = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA     = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+CUT     = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
+CUTGAP  = {1: 0.22, 2: 0.22, 3: 0.22, 4: 0.22, 5: 0.42}
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+pcells = {}
+
+
+def layer(spec):
+    return layout.layer(*spec)
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def rect(cell, spec, x1, y1, x2, y2):
+    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    cell.shapes(layer(spec)).insert(box)
+    return box
+
+
+def wire(cell, level, points, width=0.3):
+    """Manhattan wire on Metal<level> through points, square ends."""
+    h = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        rect(cell, METAL[level], min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
+
+
+def via(cell, x, y, low, high, nx=1, ny=1):
+    """Stacked vias from Metal<low> to Metal<high> centred on (x, y)."""
+    for level in range(low, high):
+        size, gap = CUT[level], CUTGAP[level]
+        pitch = size + gap
+        width, height = nx * pitch - gap, ny * pitch - gap
+        for i in range(nx):
+            for j in range(ny):
+                cx = x - width / 2 + i * pitch
+                cy = y - height / 2 + j * pitch
+                rect(cell, VIA[level], cx, cy, cx + size, cy + size)
+        # pads: 0.05 around a cut, at least 0.38 square on inner metals for min area
+        for metal in (level, level + 1):
+            margin = 0.42 if metal == 6 else (0.1 if level == 5 else 0.05)
+            pw, ph = width + 2 * margin, height + 2 * margin
+            if metal == 6:
+                pw, ph = max(pw, 1.64), max(ph, 1.64)
+            elif low < metal < high:
+                pw, ph = max(pw, 0.38), max(ph, 0.38)
+            rect(cell, METAL[metal], x - pw / 2, y - ph / 2, x + pw / 2, y + ph / 2)
+
+
+def pin(cell, level, name, x1, y1, x2, y2):
+    """Port shape and label on Metal<level> in the top cell."""
+    spec = METAL[level]
+    rect(cell, spec, x1, y1, x2, y2)
+    rect(cell, (spec[0], 2), x1, y1, x2, y2)
+    text = db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
+    cell.shapes(layout.layer(spec[0], 25)).insert(text)
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    return pcells[key]
+
+
+def place(cell, child, x, y, mirror=False):
+    trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(snap(x), snap(y)))
+    cell.insert(db.DCellInstArray(child.cell_index(), trans))
+
+
+def shapes(child, spec, x, y):
+    region = db.Region(child.begin_shapes_rec(layer(spec)))
+    boxes = [p.bbox().to_dtype(layout.dbu).moved(x, y) for p in region.each_merged()]
+    return sorted(boxes, key=lambda b: b.left)
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+class Mos:
+    """A kit MOS PCell with its gate bar, source bar and drain rail drawn on demand.
+
+    Stripes alternate source and drain from the left, so an even ng has
+    source on both outer stripes.
+    """
+
+    def __init__(self, cell, kind, w, l, ng, x, y):
+        self.cell = cell
+        child = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
+        place(cell, child, x, y)
+        self.active = shapes(child, ACTIV, x, y)[0]
+        for box in shapes(child, ACTIV, x, y)[1:]:
+            self.active += box
+        self.gates = shapes(child, POLY, x, y)
+        self.stripes = [b for b in shapes(child, METAL[1], x, y) if b.overlaps(self.active)]
+        self.sources = self.stripes[0::2]
+        self.drains = self.stripes[1::2]
+        self.left, self.right = self.active.left, self.active.right
+        self.bottom, self.top = self.active.bottom, self.active.top
+
+    @property
+    def cx(self):
+        return (self.left + self.right) / 2
+
+    def gate(self, side="top", x1=None, x2=None):
+        """Poly bar with contacts across the fingers; returns its Metal1 bar."""
+        up = side == "top"
+        sign = 1 if up else -1
+        edge = self.top if up else self.bottom
+        stripe_end = max(s.top for s in self.stripes) if up else min(s.bottom for s in self.stripes)
+        poly_end = max(g.top for g in self.gates) if up else min(g.bottom for g in self.gates)
+        # contact row 0.14 off the active and 0.18 of metal gap from the stripes
+        inner = max(sign * edge + 0.14, sign * stripe_end + 0.25)
+        lo = min(sign * poly_end, inner - 0.07)
+        hi = inner + 0.23
+        left = min(self.gates[0].left, x1 or self.gates[0].left)
+        right = max(self.gates[-1].right, x2 or self.gates[-1].right)
+        if right - left < 0.3:
+            mid = (left + right) / 2
+            left, right = mid - 0.15, mid + 0.15
+        rect(self.cell, POLY, left, sign * lo, right, sign * hi)
+        count = max(1, int((right - left - 0.14 - 0.16) / 0.36) + 1)
+        start = (left + right) / 2 - (count - 1) * 0.18 - 0.08
+        for i in range(count):
+            cx = start + i * 0.36
+            rect(self.cell, CONT, cx, sign * (inner + 0.0), cx + 0.16, sign * (inner + 0.16))
+        return rect(self.cell, METAL[1], left, sign * (inner - 0.07), right, sign * (inner + 0.23))
+
+    def source(self, side="bottom", height=0.3, x1=None, x2=None):
+        """Metal1 bar joining the source stripes beyond the active."""
+        up = side == "top"
+        if up:
+            y1 = max(s.top for s in self.stripes) + 0.2
+            y2 = y1 + height
+        else:
+            y2 = min(s.bottom for s in self.stripes) - 0.2
+            y1 = y2 - height
+        for s in self.sources:
+            rect(self.cell, METAL[1], s.left, min(y1, s.bottom), s.right, max(y2, s.top))
+        left = min(self.sources[0].left, x1 or self.sources[0].left)
+        right = max(self.sources[-1].right, x2 or self.sources[-1].right)
+        return rect(self.cell, METAL[1], left, y1, right, y2)
+
+    def drain(self, y=None, x1=None, x2=None):
+        """Metal2 rail across the drain stripes, one Via1 a stripe."""
+        y = (self.bottom + self.top) / 2 if y is None else y
+        for s in self.drains:
+            via(self.cell, s.center().x, y, 1, 2)
+        left = min(self.drains[0].center().x - 0.2, x1 or 1e9)
+        right = max(self.drains[-1].center().x + 0.2, x2 or -1e9)
+        return rect(self.cell, METAL[2], left, y - 0.2, right, y + 0.2)
+
+
+class Res:
+    """A straight rppd; head boxes are the Metal1 contact heads."""
+
+    def __init__(self, cell, w, l, x, y):
+        child = pcell("rppd", w=f"{w}u", l=f"{l}u", b=0)
+        place(cell, child, x, y)
+        heads = sorted(shapes(child, METAL[1], x, y), key=lambda b: b.bottom)
+        self.low, self.high = heads[0], heads[-1]
+        self.cx = x + w / 2
+
+
+def ptap_ring(cell, x1, y1, x2, y2, width=0.6):
+    """Substrate tie ring from four ptap1 PCells, outer edge on the box."""
+    w = f"{width}u"
+    place(cell, pcell("ptap1", w=f"{x2 - x1:.3f}u", l=w), x1, y1)
+    place(cell, pcell("ptap1", w=f"{x2 - x1:.3f}u", l=w), x1, y2 - width)
+    place(cell, pcell("ptap1", w=w, l=f"{y2 - y1 - 2 * width:.3f}u"), x1, y1 + width)
+    place(cell, pcell("ptap1", w=w, l=f"{y2 - y1 - 2 * width:.3f}u"), x2 - width, y1 + width)
+    # the PCell metal stops short of the active ends, so close the ring in Metal1
+    for yy in (y1, y2 - width):
+        rect(cell, METAL[1], x1 + 0.08, yy + 0.08, x2 - 0.08, yy + width - 0.08)
+    for xx in (x1, x2 - width):
+        rect(cell, METAL[1], xx + 0.08, y1 + 0.08, xx + width - 0.08, y2 - 0.08)
+
+
+# ------------------------------------------------------------------------------
+# TIA
+# ------------------------------------------------------------------------------
+# Drawn for the P side with its input edge at x = 0; the N side is the same
+# cell mirrored about the core's axis. Returns the cell and its terminals.
+
+TIA_W = 13.4
+TIA_H = 13.0
+
+
+def draw_tia():
+    cell = layout.create_cell("tia")
+    ptap_ring(cell, 0, 0, TIA_W, TIA_H)
+
+    # bleed resistor in two series halves, feedback resistor
+    rb1 = Res(cell, 0.5, 7, 1.2, 2.0)
+    rb2 = Res(cell, 0.5, 7, 2.6, 2.0)
+    rf  = Res(cell, 0.5, 6.5, 4.0, 2.5)
+
+    # inverter
+    mn = Mos(cell, "nmos", 12, 0.2, 4, 6.4, 2.0)
+    mp = Mos(cell, "pmos", 24, 0.2, 8, 6.4, 6.2)
+
+    # supplies, with the nwell tie above the PMOS
+    vss_bar = mn.source("bottom")
+    rect(cell, METAL[1], vss_bar.left, 0.3, vss_bar.left + 0.6, vss_bar.top)
+    vdd_bar = mp.source("top", height=0.4)
+    tie_y = mp.top + 0.9
+    place(cell, pcell("ntap1", w="4u", l="1u"), mp.left + 0.5, tie_y)
+    rect(cell, NWELL, mp.left - 0.31, mp.bottom - 0.31, mp.right + 0.31, tie_y + 1.24)
+    rect(cell, METAL[1], mp.left + 0.6, vdd_bar.top - 0.1, mp.left + 4.4, tie_y + 0.5)
+
+    # gates joined between the devices
+    gn = mn.gate("top")
+    gp = mp.gate("bottom")
+    rect(cell, METAL[1], gn.left, gn.bottom, gn.right, gp.top)
+    gate_y = (gn.bottom + gp.top) / 2
+
+    # drains on Metal2, joined by a Metal3 column at the inner side
+    out_x = TIA_W - 1.3
+    dn = mn.drain(x2=out_x + 0.2)
+    dp = mp.drain(x2=out_x + 0.2)
+    via(cell, out_x, dn.center().y, 2, 3)
+    via(cell, out_x, dp.center().y, 2, 3)
+
+    # bleed: rb1 low head to vss, heads joined at the top, rb2 low head is in
+    rect(cell, METAL[1], rb1.low.left, 0.3, rb1.low.right, rb1.low.top)
+    rect(cell, METAL[1], rb1.high.left, rb1.high.bottom, rb2.high.right, rb1.high.top)
+
+    # input: rb2 low head and the gate bar on Metal2 at gate level
+    in_y = gate_y
+    via(cell, rb2.cx, rb2.low.center().y, 1, 3)
+    wire(cell, 3, [(rb2.cx, rb2.low.center().y), (rb2.cx, in_y)])
+    via(cell, rb2.cx, in_y, 2, 3)
+    via(cell, gn.left + 0.3, in_y, 1, 2)
+    wire(cell, 2, [(0.0, in_y), (gn.left + 0.3, in_y)])
+
+    # feedback: high head to the output column, low head is fb
+    high_y = rf.high.center().y
+    via(cell, rf.cx, high_y, 1, 2)
+    wire(cell, 2, [(rf.cx, high_y), (out_x, high_y)])
+    via(cell, out_x, high_y, 2, 3)
+    wire(cell, 3, [(out_x, dn.center().y), (out_x, high_y)])
+    fb_y = in_y - 0.6
+    via(cell, rf.cx, rf.low.center().y, 1, 3)
+    wire(cell, 3, [(rf.cx, rf.low.center().y), (rf.cx, fb_y)])
+    via(cell, rf.cx, fb_y, 2, 3)
+    wire(cell, 2, [(0.0, fb_y), (rf.cx, fb_y)])
+
+    return cell, dict(in_y=in_y, fb_y=fb_y, out_x=out_x, out_y=dp.center().y, vdd_y=tie_y + 0.5)
+
+
+# ------------------------------------------------------------------------------
+# Post-amplifier
+# ------------------------------------------------------------------------------
+# Centred on the axis. Pairs are ABBA rows of ng=2 halves, loads are eight
+# parallel halves in the order 1a 1b 2a 2b 2b 2a 1b 1a.
+
+PA_HALF = 22.4     # ring half width
+PA_TOP  = 33.0     # ring top above the band's base
+
+
+def abba(cell, w, l, ng, y, gap=0.6):
+    """Four halves A B B A centred on the axis, sources on one bottom bar."""
+    width = pcell("nmos", w=f"{w}u", l=f"{l}u", ng=ng).bbox().width() * layout.dbu
+    left = -(4 * width + 3 * gap) / 2
+    return [Mos(cell, "nmos", w, l, ng, left + i * (width + gap), y) for i in range(4)]
+
+
+def draw_postamp(cell, y0):
+    """Post-amplifier between y0 and y0 + PA_TOP; returns its port positions."""
+    ptap_ring(cell, -PA_HALF, y0, PA_HALF, y0 + PA_TOP)
+
+    # tails and reference, their gates on one bar between the two tail rows
+    t1l = Mos(cell, "nmos", 24, 1, 12, -3.91 - 16.86, y0 + 1.6)
+    mb  = Mos(cell, "nmos", 8, 1, 4, -2.91, y0 + 1.6)
+    t1r = Mos(cell, "nmos", 24, 1, 12, 3.91, y0 + 1.6)
+    row2 = t1l.top + 1.2
+    t2l = Mos(cell, "nmos", 24, 1, 12, t1l.left, row2)
+    t2r = Mos(cell, "nmos", 24, 1, 12, t1r.left, row2)
+    for m in (t1l, mb, t1r):
+        bar = m.source("bottom")
+        rect(cell, METAL[1], bar.left, y0 + 0.3, bar.right, bar.top)
+        m.gate("top")
+    for m in (t2l, t2r):
+        m.gate("bottom")
+        m.source("top", x1=-PA_HALF + 0.3, x2=PA_HALF - 0.3)
+    rect(cell, METAL[1], t1l.left + 0.3, t1l.top + 0.18, t1r.right - 0.3, row2 - 0.18)
+    ibn_y = (t1l.top + row2) / 2
+
+    # reference diode and the ipa feed on the axis
+    d = mb.drain()
+    via(cell, 0, d.center().y, 2, 3)
+    via(cell, 0, ibn_y, 1, 3)
+    wire(cell, 3, [(0, y0 - 0.5), (0, ibn_y)])
+
+    # tail drains
+    s1_x, s2_x = 4.6, 5.6
+    s1 = [t1l.drain(x2=-s1_x + 0.3), t1r.drain(x1=s1_x - 0.3)]
+    s2 = [t2l.drain(x2=-s2_x + 0.3), t2r.drain(x1=s2_x - 0.3)]
+
+    # stage 1 pair
+    p1 = abba(cell, 10, 0.5, 2, t2l.top + 1.4)
+    s1_bar = p1[0].source("bottom", x1=-s1_x - 0.3, x2=s1_x + 0.3)
+    for sign, rail in ((-1, s1[0]), (1, s1[1])):
+        via(cell, sign * s1_x, rail.center().y, 2, 3)
+        via(cell, sign * s1_x, s1_bar.center().y, 1, 3)
+        wire(cell, 3, [(sign * s1_x, rail.center().y), (sign * s1_x, s1_bar.center().y)])
+    for m in p1[1:]:
+        m.source("bottom")
+    tp_y = p1[0].top + 1.1
+    tn_y = tp_y + 0.6
+    x1n_y = tn_y + 0.6
+    x1p_y = x1n_y + 0.6
+    for i, m in enumerate(p1):
+        inner = i in (1, 2)
+        g = m.gate("top")
+        gx = g.left + 0.15 if i < 2 else g.right - 0.15
+        if inner:
+            via(cell, gx, g.center().y, 1, 3)
+            wire(cell, 3, [(gx, g.center().y), (gx, tn_y)])
+            via(cell, gx, tn_y, 2, 3)
+        else:
+            via(cell, gx, g.center().y, 1, 2)
+            wire(cell, 2, [(gx, g.center().y), (gx, tp_y)])
+        d = m.drain()
+        dx = d.center().x
+        ty = x1p_y if inner else x1n_y
+        via(cell, dx, d.center().y, 2, 3)
+        wire(cell, 3, [(dx, d.center().y), (dx, ty)])
+        via(cell, dx, ty, 2, 3)
+
+    # stage 2 pair
+    p2 = abba(cell, 8, 0.3, 2, x1p_y + 1.0)
+    s2_bar = p2[0].source("bottom", x1=-s2_x - 0.3, x2=s2_x + 0.3)
+    for sign, rail in ((-1, s2[0]), (1, s2[1])):
+        via(cell, sign * s2_x, rail.center().y, 2, 3)
+        via(cell, sign * s2_x, s2_bar.center().y, 1, 3)
+        wire(cell, 3, [(sign * s2_x, rail.center().y), (sign * s2_x, s2_bar.center().y)])
+    for m in p2[1:]:
+        m.source("bottom")
+    outp_y = p2[0].top + 1.0
+    outn_y = outp_y + 0.6
+    x1n_hi = outn_y + 0.6
+    x1p_hi = x1n_hi + 0.6
+    for i, m in enumerate(p2):
+        inner = i in (1, 2)
+        # gate bars run 0.9 um past the outer finger so that the Metal3
+        # drop from the stage-1 tracks stays clear of the drain column
+        if i < 2:
+            g = m.gate("top", x1=m.gates[0].left - 0.9)
+            gx = g.left + 0.15
+        else:
+            g = m.gate("top", x2=m.gates[-1].right + 0.9)
+            gx = g.right - 0.15
+        ty = x1p_y if inner else x1n_y
+        via(cell, gx, ty, 2, 3)
+        wire(cell, 3, [(gx, ty), (gx, g.center().y)])
+        via(cell, gx, g.center().y, 1, 3)
+        d = m.drain()
+        dx = d.center().x
+        ty = outn_y if inner else outp_y
+        via(cell, dx, d.center().y, 2, 3)
+        wire(cell, 3, [(dx, d.center().y), (dx, ty)])
+        via(cell, dx, ty, 2, 3)
+
+    # loads: eight halves, high heads on the vdd rail
+    # The inner halves sit over the stage-2 drain columns, so their drops
+    # share the drains' Via2 on the outn track.
+    loads = []
+    inner = p2[2].drains[0].center().x
+    for i, name in enumerate(("x1n", "x1p", "outp", "outn")):
+        for sign in (-1, 1):
+            x = sign * (inner + 1.4 * (3 - i))
+            loads.append((name, Res(cell, 0.5, 6, x - 0.25, x1p_hi + 1.0)))
+    track = {"x1n": x1n_hi, "x1p": x1p_hi, "outp": outp_y, "outn": outn_y}
+    for name, r in loads:
+        y = r.low.center().y
+        via(cell, r.cx, y, 1, 3)
+        wire(cell, 3, [(r.cx, y), (r.cx, track[name])])
+        via(cell, r.cx, track[name], 2, 3)
+        via(cell, r.cx, r.high.center().y, 1, 2)
+    vdd_y = loads[0][1].high.center().y
+
+    # trunks: stage-1 outputs up the sides, op and on further out
+    trunk = {"x1n": -6.5, "x1p": 6.5, "outn": -7.5, "outp": 7.5}
+    for name, lo, hi in (("x1n", x1n_y, x1n_hi), ("x1p", x1p_y, x1p_hi)):
+        x = trunk[name]
+        via(cell, x, lo, 2, 3)
+        via(cell, x, hi, 2, 3)
+        wire(cell, 3, [(x, lo), (x, hi)])
+
+    # horizontal tracks, each from its leftmost to its rightmost tap
+    spans = {
+        "x1n":  (x1n_y,  trunk["x1n"], p2[3].gates[-1].right + 0.75),
+        "x1p":  (x1p_y,  p2[1].gates[0].left - 0.75, trunk["x1p"]),
+        "x1n_hi": (x1n_hi, trunk["x1n"], inner + 4.2),
+        "x1p_hi": (x1p_hi, -inner - 2.8, trunk["x1p"]),
+        "outp": (outp_y, p2[0].drains[0].center().x, trunk["outp"]),
+        "outn": (outn_y, trunk["outn"], p2[2].drains[0].center().x),
+    }
+    for y, a, b in spans.values():
+        wire(cell, 2, [(a, y), (b, y)])
+    for name in ("outn", "outp"):
+        via(cell, trunk[name], track[name], 2, 3)
+
+    return dict(tp_y=tp_y, tn_y=tn_y, tp_x=p1[3].gates[-1].right - 0.15, tn_x=p1[1].gates[0].left + 0.15,
+                op_x=trunk["outn"], on_x=trunk["outp"], vdd_y=vdd_y, ipa_x=0.0, s2_x=s2_x)
+
+
+# ------------------------------------------------------------------------------
+# Offset loop
+# ------------------------------------------------------------------------------
+
+def draw_ocloop(cell, top):
+    """Offset loop below y = top; returns its half width, bottom and port positions."""
+    return dict(half=38.6, bottom=top - 40.0)
+
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+
+def draw_core():
+    core = layout.create_cell("core")
+    tia, t = draw_tia()
+    pa = draw_postamp(core, 0.0)
+    loop = draw_ocloop(core, -1.5)
+    half = max(loop["half"], PA_HALF + 2.8 + TIA_W)
+    top = PA_TOP + 0.5
+    bottom = loop["bottom"]
+
+    # TIA pair mirrored about the axis, inputs on the outer edges
+    tia_y = pa["tp_y"] - t["out_y"]
+    place(core, tia, -half, tia_y)
+    place(core, tia, half, tia_y, mirror=True)
+    out_x = half - t["out_x"]
+    for sign, y, x in ((-1, pa["tp_y"], pa["tp_x"]), (1, pa["tn_y"], pa["tn_x"])):
+        via(core, sign * out_x, y, 2, 3)
+        wire(core, 2, [(sign * out_x, y), (x, y)])
+
+    # supply rails on Metal2, fed from Metal4 columns beside the PA ring
+    vss_y, vdd_y = 0.5, pa["vdd_y"]
+    rect(core, METAL[2], -half, vss_y - 0.5, half, vss_y + 0.5)
+    rect(core, METAL[2], -half, vdd_y - 0.5, half, vdd_y + 0.5)
+    for x in (-18, -14, -10, -6, 0, 6, 10, 14, 18):
+        via(core, x, vss_y, 1, 2, nx=2)
+    for sign in (-1, 1):
+        for lx in (2.0, 6.0, 10.0):
+            x = sign * (half - lx)
+            via(core, x, tia_y + 0.3, 1, 3)
+            wire(core, 3, [(x, tia_y + 0.3), (x, vss_y)])
+            via(core, x, vss_y, 2, 3)
+        for lx in (7.4, 10.0):
+            x = sign * (half - lx)
+            y = tia_y + t["vdd_y"]
+            via(core, x, y, 1, 3)
+            wire(core, 3, [(x, y), (x, vdd_y)])
+            via(core, x, vdd_y, 2, 3)
+        rect(core, METAL[4], sign * 23.2 - 0.4, bottom, sign * 23.2 + 0.4, vss_y + 0.5)
+        rect(core, METAL[4], sign * 24.4 - 0.4, bottom, sign * 24.4 + 0.4, vdd_y + 0.5)
+        via(core, sign * 23.2, vss_y, 2, 4, nx=2, ny=2)
+        via(core, sign * 24.4, vdd_y, 2, 4, nx=2, ny=2)
+
+    # op and on to the top edge for the comparator
+    for name, x in (("op", pa["op_x"]), ("on", pa["on_x"])):
+        wire(core, 3, [(x, bottom + 2.0), (x, top)])
+        pin(core, 3, name, x - 0.15, top - 0.6, x + 0.15, top)
+
+    # ports the level above joins lie side by side on Metal2 at each edge
+    for sign, suffix in ((-1, "p"), (1, "n")):
+        edge = sign * half
+        inner = edge - sign * 0.6
+        for name, y in (("in", t["in_y"]), ("fb", t["fb_y"]), ("oc", t["in_y"] + 0.6)):
+            y += tia_y
+            pin(core, 2, name + suffix, min(edge, inner), y - 0.15, max(edge, inner), y + 0.15)
+        x = edge - sign * 1.35
+        y = tia_y + t["in_y"] + 0.6
+        wire(core, 2, [(edge, y), (x, y)])
+        via(core, x, y, 2, 3)
+        wire(core, 3, [(x, bottom + 2.0), (x, y)])
+
+    # ipa up the axis, supplies and ioc at the bottom edge
+    wire(core, 3, [(0, bottom), (0, -0.5)])
+    pin(core, 3, "ipa", -0.15, bottom, 0.15, bottom + 0.6)
+    pin(core, 3, "ioc", 0.85, bottom, 1.15, bottom + 0.6)
+    pin(core, 4, "vss", -23.6, bottom, -22.8, bottom + 0.8)
+    pin(core, 4, "vdd", -24.8, bottom, -24.0, bottom + 0.8)
+    return core
+
+
+draw_core()
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
