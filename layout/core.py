@@ -57,8 +57,12 @@ def wire(cell, level, points, width=0.3):
         rect(cell, METAL[level], min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
 
 
-def via(cell, x, y, low, high, nx=1, ny=1):
-    """Stacked vias from Metal<low> to Metal<high> centred on (x, y)."""
+def via(cell, x, y, low, high, nx=1, ny=1, flat=False):
+    """Stacked vias from Metal<low> to Metal<high> centred on (x, y).
+
+    flat keeps the lowest pad to 0.01 um over the cut in y, for the
+    0.26 um contact stripes of the narrowest devices.
+    """
     for level in range(low, high):
         size, gap = CUT[level], CUTGAP[level]
         pitch = size + gap
@@ -76,6 +80,8 @@ def via(cell, x, y, low, high, nx=1, ny=1):
                 pw, ph = max(pw, 1.64), max(ph, 1.64)
             elif low < metal < high:
                 pw, ph = max(pw, 0.38), max(ph, 0.38)
+            elif flat and metal == low:
+                ph = height + 0.02
             rect(cell, METAL[metal], x - pw / 2, y - ph / 2, x + pw / 2, y + ph / 2)
 
 
@@ -110,6 +116,17 @@ def shapes(child, spec, x, y):
 # Devices
 # ------------------------------------------------------------------------------
 
+def span(left, right, x1, x2):
+    """A bar's extent, stretched to x1 and x2 where given."""
+    return (left if x1 is None else min(left, x1)), (right if x2 is None else max(right, x2))
+
+
+def join(cell, level, a, b):
+    """Metal box covering two boxes, for straps between resistor heads."""
+    rect(cell, METAL[level], min(a.left, b.left), min(a.bottom, b.bottom),
+         max(a.right, b.right), max(a.top, b.top))
+
+
 class Mos:
     """A kit MOS PCell with its gate bar, source bar and drain rail drawn on demand.
 
@@ -117,7 +134,7 @@ class Mos:
     source on both outer stripes.
     """
 
-    def __init__(self, cell, kind, w, l, ng, x, y):
+    def __init__(self, cell, kind, w, l, ng, x, y, swap=False):
         self.cell = cell
         child = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
         place(cell, child, x, y)
@@ -126,8 +143,8 @@ class Mos:
             self.active += box
         self.gates = shapes(child, POLY, x, y)
         self.stripes = [b for b in shapes(child, METAL[1], x, y) if b.overlaps(self.active)]
-        self.sources = self.stripes[0::2]
-        self.drains = self.stripes[1::2]
+        self.sources = self.stripes[1::2] if swap else self.stripes[0::2]
+        self.drains = self.stripes[0::2] if swap else self.stripes[1::2]
         self.left, self.right = self.active.left, self.active.right
         self.bottom, self.top = self.active.bottom, self.active.top
 
@@ -146,8 +163,7 @@ class Mos:
         inner = max(sign * edge + 0.14, sign * stripe_end + 0.25)
         lo = min(sign * poly_end, inner - 0.07)
         hi = inner + 0.23
-        left = min(self.gates[0].left, x1 or self.gates[0].left)
-        right = max(self.gates[-1].right, x2 or self.gates[-1].right)
+        left, right = span(self.gates[0].left, self.gates[-1].right, x1, x2)
         if right - left < 0.3:
             mid = (left + right) / 2
             left, right = mid - 0.15, mid + 0.15
@@ -170,8 +186,7 @@ class Mos:
             y1 = y2 - height
         for s in self.sources:
             rect(self.cell, METAL[1], s.left, min(y1, s.bottom), s.right, max(y2, s.top))
-        left = min(self.sources[0].left, x1 or self.sources[0].left)
-        right = max(self.sources[-1].right, x2 or self.sources[-1].right)
+        left, right = span(self.sources[0].left, self.sources[-1].right, x1, x2)
         return rect(self.cell, METAL[1], left, y1, right, y2)
 
     def drain(self, y=None, x1=None, x2=None):
@@ -179,8 +194,7 @@ class Mos:
         y = (self.bottom + self.top) / 2 if y is None else y
         for s in self.drains:
             via(self.cell, s.center().x, y, 1, 2)
-        left = min(self.drains[0].center().x - 0.2, x1 or 1e9)
-        right = max(self.drains[-1].center().x + 0.2, x2 or -1e9)
+        left, right = span(self.drains[0].center().x - 0.2, self.drains[-1].center().x + 0.2, x1, x2)
         return rect(self.cell, METAL[2], left, y - 0.2, right, y + 0.2)
 
 
@@ -256,7 +270,7 @@ def draw_tia():
 
     # bleed: rb1 low head to vss, heads joined at the top, rb2 low head is in
     rect(cell, METAL[1], rb1.low.left, 0.3, rb1.low.right, rb1.low.top)
-    rect(cell, METAL[1], rb1.high.left, rb1.high.bottom, rb2.high.right, rb1.high.top)
+    join(cell, 1, rb1.high, rb2.high)
 
     # input: rb2 low head and the gate bar on Metal2 at gate level
     in_y = gate_y
@@ -291,13 +305,6 @@ PA_HALF = 22.4     # ring half width
 PA_TOP  = 33.0     # ring top above the band's base
 
 
-def abba(cell, w, l, ng, y, gap=0.6):
-    """Four halves A B B A centred on the axis, sources on one bottom bar."""
-    width = pcell("nmos", w=f"{w}u", l=f"{l}u", ng=ng).bbox().width() * layout.dbu
-    left = -(4 * width + 3 * gap) / 2
-    return [Mos(cell, "nmos", w, l, ng, left + i * (width + gap), y) for i in range(4)]
-
-
 def draw_postamp(cell, y0):
     """Post-amplifier between y0 and y0 + PA_TOP; returns its port positions."""
     ptap_ring(cell, -PA_HALF, y0, PA_HALF, y0 + PA_TOP)
@@ -322,8 +329,8 @@ def draw_postamp(cell, y0):
     # reference diode and the ipa feed on the axis
     d = mb.drain()
     via(cell, 0, d.center().y, 2, 3)
-    via(cell, 0, ibn_y, 1, 3)
-    wire(cell, 3, [(0, y0 - 0.5), (0, ibn_y)])
+    via(cell, 0, ibn_y, 1, 4)
+    wire(cell, 3, [(0, d.center().y), (0, ibn_y)])
 
     # tail drains
     s1_x, s2_x = 4.6, 5.6
@@ -331,7 +338,7 @@ def draw_postamp(cell, y0):
     s2 = [t2l.drain(x2=-s2_x + 0.3), t2r.drain(x1=s2_x - 0.3)]
 
     # stage 1 pair
-    p1 = abba(cell, 10, 0.5, 2, t2l.top + 1.4)
+    p1 = abba_mos(cell, "nmos", 10, 0.5, 2, t2l.top + 1.4)
     s1_bar = p1[0].source("bottom", x1=-s1_x - 0.3, x2=s1_x + 0.3)
     for sign, rail in ((-1, s1[0]), (1, s1[1])):
         via(cell, sign * s1_x, rail.center().y, 2, 3)
@@ -362,7 +369,7 @@ def draw_postamp(cell, y0):
         via(cell, dx, ty, 2, 3)
 
     # stage 2 pair
-    p2 = abba(cell, 8, 0.3, 2, x1p_y + 1.0)
+    p2 = abba_mos(cell, "nmos", 8, 0.3, 2, x1p_y + 1.0)
     s2_bar = p2[0].source("bottom", x1=-s2_x - 0.3, x2=s2_x + 0.3)
     for sign, rail in ((-1, s2[0]), (1, s2[1])):
         via(cell, sign * s2_x, rail.center().y, 2, 3)
@@ -435,7 +442,7 @@ def draw_postamp(cell, y0):
     for name in ("outn", "outp"):
         via(cell, trunk[name], track[name], 2, 3)
 
-    return dict(tp_y=tp_y, tn_y=tn_y, tp_x=p1[3].gates[-1].right - 0.15, tn_x=p1[1].gates[0].left + 0.15,
+    return dict(tp_y=tp_y, tn_y=tn_y, ibn_y=ibn_y, tp_x=p1[3].gates[-1].right - 0.15, tn_x=p1[1].gates[0].left + 0.15,
                 op_x=trunk["outn"], on_x=trunk["outp"], vdd_y=vdd_y, ipa_x=0.0, s2_x=s2_x)
 
 
@@ -443,9 +450,236 @@ def draw_postamp(cell, y0):
 # Offset loop
 # ------------------------------------------------------------------------------
 
+LOOP_CAP = 36.0    # side of each integrating cap
+
+
 def draw_ocloop(cell, top):
-    """Offset loop below y = top; returns its half width, bottom and port positions."""
-    return dict(half=38.6, bottom=top - 40.0)
+    """Offset loop below y = top; returns its half width, bottom and port positions.
+
+    The integrating caps lie over the loop's own devices, mirrored about the
+    axis, with their vdd plates on Metal5 and the top plates tapped below.
+    """
+    y = top
+    place_table = {
+        # name: kind, w, l, ng, x, y (active lower left), swap
+        "xla":  ("pmos", 0.3, 20, 1, -21.28, y - 2.7,  False),
+        "xlb":  ("pmos", 0.3, 20, 1, 0.6,    y - 2.7,  True),
+        "xpt1": ("pmos", 16, 0.5, 4, -6.09,  y - 18.8, False),
+        "xpd":  ("pmos", 16, 0.5, 4, -1.91,  y - 18.8, False),
+        "xpt2": ("pmos", 16, 0.5, 4, 2.27,   y - 18.8, False),
+        "xto":  ("nmos", 0.15, 10, 1, -5.37, y - 29.3, False),
+        "xmd":  ("nmos", 2, 1, 1, -8.0,      y - 32.2, False),
+        "xmr":  ("nmos", 2, 1, 1, 6.32,      y - 32.2, True),
+    }
+    dev = {name: Mos(cell, kind, w, l, ng, dx, dy, swap)
+           for name, (kind, w, l, ng, dx, dy, swap) in place_table.items()}
+    inj = abba_mos(cell, "pmos", 20, 0.5, 4, y - 11.6, gap=0.36)  # xia xib xib xia
+    ota = abba_mos(cell, "nmos", 4, 4, 1, y - 26.2, swap_right=True)  # xoa xob xob xoa
+
+    # Metal2 tracks across the band
+    t = dict(sp=y - 0.2, vdd=y - 0.9, vint=y - 3.9, ip=y - 4.5, inn=y - 5.1, da=y - 12.6,
+             db=y - 13.2, vdd2=y - 13.8, gp=y - 19.8, gn=y - 20.4)
+    x_vint = inj[3].gates[-1].right - 0.15
+    x_vdio = inj[2].gates[-1].right - 0.15
+
+    # nwell with its tie above the loads
+    rect(cell, NWELL, -21.6, y - 0.16, 21.6, y - 3.1)
+    rect(cell, NWELL, -8.9, y - 3.1, 8.9, y - 19.4)
+    place(cell, pcell("ntap1", w="42u", l="1u"), -21.0, y - 1.4)
+    rect(cell, METAL[1], -20.9, y - 1.32, 20.9, y - 0.48)
+    for x in (-18, -9, 0, 9, 18):
+        via(cell, x, t["vdd"], 1, 2, nx=3)
+    wire(cell, 2, [(-24.4, t["vdd"]), (24.4, t["vdd"])], 0.4)
+
+    # loads: one vdio gate bar, xla drain on it, xlb drain to the vint track
+    la, lb = dev["xla"], dev["xlb"]
+    for m in (la, lb):
+        bar = m.source("top", x1=m.sources[0].left - 0.5, x2=m.sources[0].right + 0.5)
+        rect(cell, METAL[1], bar.left, bar.bottom, bar.right, y - 1.2)
+    vdio_bar = la.gate("bottom", x2=0.0)
+    lb.gate("bottom", x1=0.0)
+    d = la.drains[0]
+    rect(cell, METAL[1], d.left, vdio_bar.top, d.right, d.top)
+    d = lb.drains[0]
+    rect(cell, METAL[1], d.left - 0.065, d.bottom, d.right + 0.065, d.top + 0.1)
+    via(cell, d.center().x, d.center().y, 1, 2)
+    wire(cell, 2, [(d.center().x, d.center().y), (d.center().x, t["vint"])])
+
+    # injector pair: A gates vint, B gates vdio, drains to ip and in
+    source_x = []
+    for i, m in enumerate(inj):
+        right = i > 1
+        g = m.gate("top")
+        gx = g.right - 0.15 if right else g.left + 0.15
+        via(cell, gx, g.center().y, 1, 3)
+        if i in (0, 3):
+            wire(cell, 3, [(gx, g.center().y), (gx, t["vint"])])
+            via(cell, gx, t["vint"], 2, 3)
+            dx = m.drains[-1].center().x if right else m.drains[0].center().x
+            net = "ip"
+        else:
+            wire(cell, 3, [(gx, g.center().y), (gx, vdio_bar.center().y)])
+            via(cell, gx, vdio_bar.center().y, 1, 3)
+            dx = m.drains[0].center().x if right else m.drains[-1].center().x
+            net = "inn"
+        rail = m.drain()
+        via(cell, dx, rail.center().y, 2, 3)
+        wire(cell, 3, [(dx, rail.center().y), (dx, t[net])])
+        via(cell, dx, t[net], 2, 3)
+        bar = m.source("bottom")
+        sx = bar.center().x
+        source_x.append(sx)
+        if i in (0, 3):
+            via(cell, sx, bar.center().y, 1, 2)
+            wire(cell, 2, [(sx, bar.center().y), (sx, t["da"])])
+        else:
+            via(cell, sx, bar.center().y, 1, 3)
+            wire(cell, 3, [(sx, bar.center().y), (sx, t["db"])])
+            via(cell, sx, t["db"], 2, 3)
+
+    # degeneration resistors beside the pair, ct at their low heads
+    rda = Res(cell, 1, 8, -11.0, y - 18.78)
+    rdb = Res(cell, 1, 8, 10.0, y - 18.78)
+    via(cell, rda.cx, rda.high.center().y, 1, 2)
+    wire(cell, 2, [(rda.cx, rda.high.center().y), (rda.cx, t["da"])])
+    via(cell, rdb.cx, rdb.high.center().y, 1, 3)
+    wire(cell, 3, [(rdb.cx, rdb.high.center().y), (rdb.cx, t["db"])])
+    via(cell, rdb.cx, t["db"], 2, 3)
+
+    # injector tail mirror: pd on one bottom gate bar, ct rail under xpd
+    pt1, pd, pt2 = dev["xpt1"], dev["xpd"], dev["xpt2"]
+    for m in (pt1, pd, pt2):
+        bar = m.source("top")
+        via(cell, bar.center().x, bar.center().y, 1, 2)
+        wire(cell, 2, [(bar.center().x, bar.center().y), (bar.center().x, t["vdd2"])])
+        m.gate("bottom")
+    rect(cell, METAL[1], pt1.left + 0.3, pt1.bottom - 0.48, pt2.right - 0.3, pt1.bottom - 0.18)
+    pd_gate_y = pt1.bottom - 0.33
+    ct_y = pt1.bottom + 1.0
+    pt1.drain(y=ct_y, x1=rda.cx, x2=rdb.cx)
+    pt2.drain(y=ct_y)
+    pd_rail = pd.drain(y=pt1.top - 1.0)
+    via(cell, 0, pd_rail.center().y, 2, 3)
+    via(cell, 0, pd_gate_y, 1, 3)
+    for r in (rda, rdb):
+        via(cell, r.cx, ct_y, 2, 3)
+        via(cell, r.cx, r.low.center().y, 1, 3)
+        wire(cell, 3, [(r.cx, ct_y), (r.cx, r.low.center().y)])
+    wire(cell, 2, [(-24.4, t["vdd2"]), (24.4, t["vdd2"])], 0.4)
+
+    # OTA pair, guarded; A gates gp, B gates gn
+    ring_top = y - 20.9
+    ptap_ring(cell, -12.0, y - 36.0, 12.0, ring_top)
+    for m in ota:
+        m.source("bottom")
+    ota[0].source("bottom", x2=ota[3].sources[-1].right)
+    for i, m in enumerate(ota):
+        right = i > 1
+        g = m.gate("top")
+        gx = g.right - 0.15 if right else g.left + 0.15
+        if i in (0, 3):
+            via(cell, gx, g.center().y, 1, 3)
+            wire(cell, 3, [(gx, g.center().y), (gx, t["gp"])])
+            via(cell, gx, t["gp"], 2, 3)
+            rail_y, tx = m.bottom + 2.5, (x_vdio if right else -x_vdio)
+        else:
+            via(cell, gx, g.center().y, 1, 2)
+            wire(cell, 2, [(gx, g.center().y), (gx, t["gn"])])
+            rail_y, tx = m.bottom + 1.5, (x_vint if right else -x_vint)
+        m.drain(y=rail_y, x1=min(tx, m.drains[0].center().x), x2=max(tx, m.drains[0].center().x))
+        via(cell, tx, rail_y, 2, 3)
+    for sign in (-1, 1):
+        wire(cell, 3, [(sign * x_vdio, vdio_bar.center().y), (sign * x_vdio, ota[0].bottom + 2.5)])
+        wire(cell, 3, [(sign * x_vint, t["vint"]), (sign * x_vint, ota[0].bottom + 1.5)])
+    wire(cell, 2, [(-30.1, t["gp"]), (ota[3].gates[-1].right - 0.15, t["gp"])])
+    wire(cell, 2, [(ota[1].gates[0].left + 0.15, t["gn"]), (30.1, t["gn"])])
+    wire(cell, 2, [(-x_vint, t["vint"]), (x_vint, t["vint"])])
+
+    # tail and bias mirror: one ibn bar under xto, xmd and xmr
+    to, md, mr = dev["xto"], dev["xmd"], dev["xmr"]
+    to.gate("bottom")
+    md.gate("top")
+    mr.gate("top")
+    rect(cell, METAL[1], md.left, to.bottom - 0.72, mr.right, to.bottom - 0.16)
+    ibn_y = to.bottom - 0.44
+    s = to.sources[0]
+    rect(cell, METAL[1], s.left - 0.2, s.bottom, s.right, s.top)
+    s = s.center()
+    via(cell, s.x, s.y, 1, 2, flat=True)
+    via(cell, -11.7, s.y, 1, 2)
+    wire(cell, 2, [(s.x, s.y), (-11.7, s.y)])
+    d = to.drains[0]
+    rect(cell, METAL[1], d.left, d.bottom, d.right, ota[0].bottom - 0.3)
+    d = md.drains[0]
+    rect(cell, METAL[1], d.left, d.top, d.right, to.bottom - 0.5)
+    md.source("bottom", x1=-11.7)
+    mr.source("bottom", x2=11.7)
+    d = mr.drains[0]
+    rail = mr.drain(x1=0.0)
+    via(cell, 0, rail.center().y, 2, 3)
+    wire(cell, 3, [(0, pd_rail.center().y), (0, rail.center().y)])
+
+    # sense dividers: sp, gp and vss all on top heads
+    for sign, sense, gate in ((-1, "sp", "gp"), (1, "sn", "gn")):
+        segs = [Res(cell, 0.5, 24, sign * (35.0 - 1.4 * i) - 0.25, y - 26.0) for i in range(8)]
+        for a, b in ((1, 2), (3, 4), (5, 6)):
+            join(cell, 1, segs[a].high, segs[b].high)
+        for a, b in ((0, 1), (2, 3), (4, 5), (6, 7)):
+            join(cell, 1, segs[a].low, segs[b].low)
+        head_y = segs[0].high.center().y
+        x = segs[0].cx
+        via(cell, x, head_y, 1, 2)
+        wire(cell, 2, [(x, head_y), (x, t["sp"]), (sign * 7.5, t["sp"])])
+        x = sign * 30.1
+        via(cell, x, head_y, 1, 3)
+        wire(cell, 3, [(x, head_y), (x, t[gate])])
+        via(cell, x, t[gate], 2, 3)
+        x = segs[7].cx
+        via(cell, x, head_y, 1, 3)
+        wire(cell, 3, [(x, head_y), (x, top + 2.0)])
+        via(cell, x, top + 2.0, 2, 3)
+        via(cell, sign * 7.5, t["sp"], 2, 3)
+
+    # ring to the vss columns
+    for sign in (-1, 1):
+        via(cell, sign * 11.7, y - 28.0, 1, 2)
+        wire(cell, 2, [(sign * 11.7, y - 28.0), (sign * 23.2, y - 28.0)], 0.4)
+        for ty in (t["vdd"], t["vdd2"]):
+            via(cell, sign * 24.4, ty, 2, 4)
+        via(cell, sign * 23.2, y - 28.0, 2, 4)
+
+    # integrating caps, vint on the left and vdio on the right
+    cap = pcell("cmim", w=f"{LOOP_CAP}u", l=f"{LOOP_CAP}u")
+    cap_y = y - 0.6 - LOOP_CAP
+    place(cell, cap, -LOOP_CAP - 1.0, cap_y)
+    place(cell, cap, LOOP_CAP + 1.0, cap_y, mirror=True)
+    for sign in (-1, 1):
+        for k in range(6):
+            via(cell, sign * 24.4, cap_y + 2 + 6.4 * k, 4, 5, nx=2, ny=2)
+    tab_y = cap_y - 2.3
+    for sign, trunk in ((-1, -x_vint), (1, x_vdio)):
+        x = sign * 6.0
+        rect(cell, METAL[6], x - 0.82, tab_y - 0.82, x + 0.82, cap_y + 1.0)
+        via(cell, x, tab_y, 4, 6)
+        wire(cell, 4, [(x, tab_y), (trunk, tab_y)])
+        via(cell, trunk, tab_y, 3, 4)
+        wire(cell, 3, [(trunk, tab_y), (trunk, ota[0].bottom + (2.5 if sign > 0 else 1.5))])
+
+    # injector tracks, which the core carries on to its edges
+    wire(cell, 2, [(rda.cx, t["da"]), (source_x[3], t["da"])])
+    wire(cell, 2, [(source_x[1], t["db"]), (rdb.cx, t["db"])])
+    return dict(half=LOOP_CAP + 1.6, bottom=tab_y - 1.5, ibn_y=ibn_y, sp_y=t["sp"],
+                ip=(t["ip"], inj[3].drains[-1].center().x), inn=(t["inn"], inj[1].drains[-1].center().x))
+
+
+def abba_mos(cell, kind, w, l, ng, y, gap=0.6, swap_right=False):
+    """Four halves A B B A centred on the axis."""
+    width = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng).bbox().width() * layout.dbu
+    if kind == "pmos":
+        width -= 0.62
+    left = -(4 * width + 3 * gap) / 2
+    return [Mos(cell, kind, w, l, ng, left + i * (width + gap), y, swap=swap_right and i > 1)
+            for i in range(4)]
 
 
 # ------------------------------------------------------------------------------
@@ -493,13 +727,14 @@ def draw_core():
         via(core, sign * 23.2, vss_y, 2, 4, nx=2, ny=2)
         via(core, sign * 24.4, vdd_y, 2, 4, nx=2, ny=2)
 
-    # op and on to the top edge for the comparator
+    # op and on from the loop's sense taps to the top edge
     for name, x in (("op", pa["op_x"]), ("on", pa["on_x"])):
-        wire(core, 3, [(x, bottom + 2.0), (x, top)])
+        wire(core, 3, [(x, loop["sp_y"]), (x, top)])
         pin(core, 3, name, x - 0.15, top - 0.6, x + 0.15, top)
 
-    # ports the level above joins lie side by side on Metal2 at each edge
-    for sign, suffix in ((-1, "p"), (1, "n")):
+    # Ports that the level above joins lie side by side on Metal2 at each
+    # edge: oc above in above fb, 0.6 um apart.
+    for sign, suffix, (inject_y, inject_x) in ((-1, "p", loop["ip"]), (1, "n", loop["inn"])):
         edge = sign * half
         inner = edge - sign * 0.6
         for name, y in (("in", t["in_y"]), ("fb", t["fb_y"]), ("oc", t["in_y"] + 0.6)):
@@ -509,12 +744,16 @@ def draw_core():
         y = tia_y + t["in_y"] + 0.6
         wire(core, 2, [(edge, y), (x, y)])
         via(core, x, y, 2, 3)
-        wire(core, 3, [(x, bottom + 2.0), (x, y)])
+        wire(core, 3, [(x, inject_y), (x, y)])
+        via(core, x, inject_y, 2, 3)
+        wire(core, 2, [(x, inject_y), (inject_x, inject_y)])
 
-    # ipa up the axis, supplies and ioc at the bottom edge
-    wire(core, 3, [(0, bottom), (0, -0.5)])
-    pin(core, 3, "ipa", -0.15, bottom, 0.15, bottom + 0.6)
-    pin(core, 3, "ioc", 0.85, bottom, 1.15, bottom + 0.6)
+    # bias inputs on Metal4 up from the bottom edge
+    wire(core, 4, [(0, bottom), (0, pa["ibn_y"])])
+    pin(core, 4, "ipa", -0.15, bottom, 0.15, bottom + 0.6)
+    wire(core, 4, [(1.2, bottom), (1.2, loop["ibn_y"])])
+    via(core, 1.2, loop["ibn_y"], 1, 4)
+    pin(core, 4, "ioc", 1.05, bottom, 1.35, bottom + 0.6)
     pin(core, 4, "vss", -23.6, bottom, -22.8, bottom + 0.8)
     pin(core, 4, "vdd", -24.8, bottom, -24.0, bottom + 0.8)
     return core
