@@ -17,6 +17,10 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 OUT = "build/layout/core.gds"
 
+# Metal4 supply columns, each side of the PA ring
+VSS_X = 23.2
+VDD_X = 24.4
+
 # ------------------------------------------------------------------------------
 # Layers
 # ------------------------------------------------------------------------------
@@ -128,10 +132,10 @@ def join(cell, level, a, b):
 
 
 class Mos:
-    """A kit MOS PCell with its gate bar, source bar and drain rail drawn on demand.
+    """Kit MOS PCell; gate bar, source bar and drain rail are drawn on request.
 
-    Stripes alternate source and drain from the left, so an even ng has
-    source on both outer stripes.
+    Stripes alternate source and drain from the left (from the right with
+    swap), so an even ng has source on both outer stripes.
     """
 
     def __init__(self, cell, kind, w, l, ng, x, y, swap=False):
@@ -147,10 +151,6 @@ class Mos:
         self.drains = self.stripes[0::2] if swap else self.stripes[1::2]
         self.left, self.right = self.active.left, self.active.right
         self.bottom, self.top = self.active.bottom, self.active.top
-
-    @property
-    def cx(self):
-        return (self.left + self.right) / 2
 
     def gate(self, side="top", x1=None, x2=None):
         """Poly bar with contacts across the fingers; returns its Metal1 bar."""
@@ -207,6 +207,16 @@ class Res:
         heads = sorted(shapes(child, METAL[1], x, y), key=lambda b: b.bottom)
         self.low, self.high = heads[0], heads[-1]
         self.cx = x + w / 2
+
+
+def abba_mos(cell, kind, w, l, ng, y, gap=0.6, swap_right=False):
+    """Four halves A B B A centred on the axis; swap_right mirrors the stripes of B A."""
+    width = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng).bbox().width() * layout.dbu
+    if kind == "pmos":
+        width -= 0.62    # the PCell's nwell overhang
+    left = -(4 * width + 3 * gap) / 2
+    return [Mos(cell, kind, w, l, ng, left + i * (width + gap), y, swap=swap_right and i > 1)
+            for i in range(4)]
 
 
 def ptap_ring(cell, x1, y1, x2, y2, width=0.6):
@@ -442,8 +452,9 @@ def draw_postamp(cell, y0):
     for name in ("outn", "outp"):
         via(cell, trunk[name], track[name], 2, 3)
 
-    return dict(tp_y=tp_y, tn_y=tn_y, ibn_y=ibn_y, tp_x=p1[3].gates[-1].right - 0.15, tn_x=p1[1].gates[0].left + 0.15,
-                op_x=trunk["outn"], on_x=trunk["outp"], vdd_y=vdd_y, ipa_x=0.0, s2_x=s2_x)
+    return dict(tp_y=tp_y, tn_y=tn_y, ibn_y=ibn_y, vdd_y=vdd_y,
+                tp_x=p1[3].gates[-1].right - 0.15, tn_x=p1[1].gates[0].left + 0.15,
+                op_x=trunk["outn"], on_x=trunk["outp"])
 
 
 # ------------------------------------------------------------------------------
@@ -453,11 +464,12 @@ def draw_postamp(cell, y0):
 LOOP_CAP = 36.0    # side of each integrating cap
 
 
-def draw_ocloop(cell, top):
-    """Offset loop below y = top; returns its half width, bottom and port positions.
+def draw_ocloop(cell, top, sense_x):
+    """Offset loop below y = top, sensing op and on at x = -sense_x and sense_x.
 
-    The integrating caps lie over the loop's own devices, mirrored about the
-    axis, with their vdd plates on Metal5 and the top plates tapped below.
+    Returns its half width, bottom edge and port positions. The integrating
+    caps lie over the loop's own devices, mirrored about the axis, with
+    their vdd plates on Metal5 and the top plates tapped below.
     """
     y = top
     place_table = {
@@ -489,7 +501,7 @@ def draw_ocloop(cell, top):
     rect(cell, METAL[1], -20.9, y - 1.32, 20.9, y - 0.48)
     for x in (-18, -9, 0, 9, 18):
         via(cell, x, t["vdd"], 1, 2, nx=3)
-    wire(cell, 2, [(-24.4, t["vdd"]), (24.4, t["vdd"])], 0.4)
+    wire(cell, 2, [(-VDD_X, t["vdd"]), (VDD_X, t["vdd"])], 0.4)
 
     # loads: one vdio gate bar, xla drain on it, xlb drain to the vint track
     la, lb = dev["xla"], dev["xlb"]
@@ -565,7 +577,7 @@ def draw_ocloop(cell, top):
         via(cell, r.cx, ct_y, 2, 3)
         via(cell, r.cx, r.low.center().y, 1, 3)
         wire(cell, 3, [(r.cx, ct_y), (r.cx, r.low.center().y)])
-    wire(cell, 2, [(-24.4, t["vdd2"]), (24.4, t["vdd2"])], 0.4)
+    wire(cell, 2, [(-VDD_X, t["vdd2"]), (VDD_X, t["vdd2"])], 0.4)
 
     # OTA pair, guarded; A gates gp, B gates gn
     ring_top = y - 20.9
@@ -614,13 +626,12 @@ def draw_ocloop(cell, top):
     rect(cell, METAL[1], d.left, d.top, d.right, to.bottom - 0.5)
     md.source("bottom", x1=-11.7)
     mr.source("bottom", x2=11.7)
-    d = mr.drains[0]
     rail = mr.drain(x1=0.0)
     via(cell, 0, rail.center().y, 2, 3)
     wire(cell, 3, [(0, pd_rail.center().y), (0, rail.center().y)])
 
     # sense dividers: sp, gp and vss all on top heads
-    for sign, sense, gate in ((-1, "sp", "gp"), (1, "sn", "gn")):
+    for sign, gate in ((-1, "gp"), (1, "gn")):
         segs = [Res(cell, 0.5, 24, sign * (35.0 - 1.4 * i) - 0.25, y - 26.0) for i in range(8)]
         for a, b in ((1, 2), (3, 4), (5, 6)):
             join(cell, 1, segs[a].high, segs[b].high)
@@ -629,7 +640,7 @@ def draw_ocloop(cell, top):
         head_y = segs[0].high.center().y
         x = segs[0].cx
         via(cell, x, head_y, 1, 2)
-        wire(cell, 2, [(x, head_y), (x, t["sp"]), (sign * 7.5, t["sp"])])
+        wire(cell, 2, [(x, head_y), (x, t["sp"]), (sign * sense_x, t["sp"])])
         x = sign * 30.1
         via(cell, x, head_y, 1, 3)
         wire(cell, 3, [(x, head_y), (x, t[gate])])
@@ -638,15 +649,15 @@ def draw_ocloop(cell, top):
         via(cell, x, head_y, 1, 3)
         wire(cell, 3, [(x, head_y), (x, top + 2.0)])
         via(cell, x, top + 2.0, 2, 3)
-        via(cell, sign * 7.5, t["sp"], 2, 3)
+        via(cell, sign * sense_x, t["sp"], 2, 3)
 
     # ring to the vss columns
     for sign in (-1, 1):
         via(cell, sign * 11.7, y - 28.0, 1, 2)
-        wire(cell, 2, [(sign * 11.7, y - 28.0), (sign * 23.2, y - 28.0)], 0.4)
+        wire(cell, 2, [(sign * 11.7, y - 28.0), (sign * VSS_X, y - 28.0)], 0.4)
         for ty in (t["vdd"], t["vdd2"]):
-            via(cell, sign * 24.4, ty, 2, 4)
-        via(cell, sign * 23.2, y - 28.0, 2, 4)
+            via(cell, sign * VDD_X, ty, 2, 4)
+        via(cell, sign * VSS_X, y - 28.0, 2, 4)
 
     # integrating caps, vint on the left and vdio on the right
     cap = pcell("cmim", w=f"{LOOP_CAP}u", l=f"{LOOP_CAP}u")
@@ -655,7 +666,7 @@ def draw_ocloop(cell, top):
     place(cell, cap, LOOP_CAP + 1.0, cap_y, mirror=True)
     for sign in (-1, 1):
         for k in range(6):
-            via(cell, sign * 24.4, cap_y + 2 + 6.4 * k, 4, 5, nx=2, ny=2)
+            via(cell, sign * VDD_X, cap_y + 2 + 6.4 * k, 4, 5, nx=2, ny=2)
     tab_y = cap_y - 2.3
     for sign, trunk in ((-1, -x_vint), (1, x_vdio)):
         x = sign * 6.0
@@ -672,16 +683,6 @@ def draw_ocloop(cell, top):
                 ip=(t["ip"], inj[3].drains[-1].center().x), inn=(t["inn"], inj[1].drains[-1].center().x))
 
 
-def abba_mos(cell, kind, w, l, ng, y, gap=0.6, swap_right=False):
-    """Four halves A B B A centred on the axis."""
-    width = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng).bbox().width() * layout.dbu
-    if kind == "pmos":
-        width -= 0.62
-    left = -(4 * width + 3 * gap) / 2
-    return [Mos(cell, kind, w, l, ng, left + i * (width + gap), y, swap=swap_right and i > 1)
-            for i in range(4)]
-
-
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
@@ -690,7 +691,7 @@ def draw_core():
     core = layout.create_cell("core")
     tia, t = draw_tia()
     pa = draw_postamp(core, 0.0)
-    loop = draw_ocloop(core, -1.5)
+    loop = draw_ocloop(core, -1.5, pa["on_x"])
     half = max(loop["half"], PA_HALF + 2.8 + TIA_W)
     top = PA_TOP + 0.5
     bottom = loop["bottom"]
@@ -704,7 +705,7 @@ def draw_core():
         via(core, sign * out_x, y, 2, 3)
         wire(core, 2, [(sign * out_x, y), (x, y)])
 
-    # supply rails on Metal2, fed from Metal4 columns beside the PA ring
+    # supply rails on Metal2, fed from the Metal4 columns
     vss_y, vdd_y = 0.5, pa["vdd_y"]
     rect(core, METAL[2], -half, vss_y - 0.5, half, vss_y + 0.5)
     rect(core, METAL[2], -half, vdd_y - 0.5, half, vdd_y + 0.5)
@@ -722,10 +723,10 @@ def draw_core():
             via(core, x, y, 1, 3)
             wire(core, 3, [(x, y), (x, vdd_y)])
             via(core, x, vdd_y, 2, 3)
-        rect(core, METAL[4], sign * 23.2 - 0.4, bottom, sign * 23.2 + 0.4, vss_y + 0.5)
-        rect(core, METAL[4], sign * 24.4 - 0.4, bottom, sign * 24.4 + 0.4, vdd_y + 0.5)
-        via(core, sign * 23.2, vss_y, 2, 4, nx=2, ny=2)
-        via(core, sign * 24.4, vdd_y, 2, 4, nx=2, ny=2)
+        rect(core, METAL[4], sign * VSS_X - 0.4, bottom, sign * VSS_X + 0.4, vss_y + 0.5)
+        rect(core, METAL[4], sign * VDD_X - 0.4, bottom, sign * VDD_X + 0.4, vdd_y + 0.5)
+        via(core, sign * VSS_X, vss_y, 2, 4, nx=2, ny=2)
+        via(core, sign * VDD_X, vdd_y, 2, 4, nx=2, ny=2)
 
     # op and on from the loop's sense taps to the top edge
     for name, x in (("op", pa["op_x"]), ("on", pa["on_x"])):
@@ -754,11 +755,25 @@ def draw_core():
     wire(core, 4, [(1.2, bottom), (1.2, loop["ibn_y"])])
     via(core, 1.2, loop["ibn_y"], 1, 4)
     pin(core, 4, "ioc", 1.05, bottom, 1.35, bottom + 0.6)
-    pin(core, 4, "vss", -23.6, bottom, -22.8, bottom + 0.8)
-    pin(core, 4, "vdd", -24.8, bottom, -24.0, bottom + 0.8)
+    pin(core, 4, "vss", -VSS_X - 0.4, bottom, -VSS_X + 0.4, bottom + 0.8)
+    pin(core, 4, "vdd", -VDD_X - 0.4, bottom, -VDD_X + 0.4, bottom + 0.8)
     return core
+
+
+def plot(path, size=720):
+    """PNG of the written GDS with the kit's layer colours."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(OUT, True)
+    view.load_layer_props(os.path.join(kit, "tech", "sg13g2.lyp"))
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, size, size)
 
 
 draw_core()
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
+if len(sys.argv) > 2 and sys.argv[1] == "--png":
+    plot(sys.argv[2])
