@@ -312,7 +312,8 @@ def draw_tia():
 # parallel halves in the order 1a 1b 2a 2b 2b 2a 1b 1a.
 
 PA_HALF = 22.4     # ring half width
-PA_TOP  = 33.0     # ring top above the band's base
+PA_TOP  = 35.4     # ring top above the band's base
+PITCH   = 1.0      # between the differential tracks, to keep their coupling low
 
 
 def draw_postamp(cell, y0):
@@ -357,9 +358,9 @@ def draw_postamp(cell, y0):
     for m in p1[1:]:
         m.source("bottom")
     tp_y = p1[0].top + 1.1
-    tn_y = tp_y + 0.6
-    x1n_y = tn_y + 0.6
-    x1p_y = x1n_y + 0.6
+    tn_y = tp_y + PITCH
+    x1n_y = tn_y + PITCH
+    x1p_y = x1n_y + PITCH
     for i, m in enumerate(p1):
         inner = i in (1, 2)
         g = m.gate("top")
@@ -388,9 +389,9 @@ def draw_postamp(cell, y0):
     for m in p2[1:]:
         m.source("bottom")
     outp_y = p2[0].top + 1.0
-    outn_y = outp_y + 0.6
-    x1n_hi = outn_y + 0.6
-    x1p_hi = x1n_hi + 0.6
+    outn_y = outp_y + PITCH
+    x1n_hi = outn_y + PITCH
+    x1p_hi = x1n_hi + PITCH
     for i, m in enumerate(p2):
         inner = i in (1, 2)
         # gate bars run 0.9 um past the outer finger so that the Metal3
@@ -431,7 +432,7 @@ def draw_postamp(cell, y0):
     vdd_y = loads[0][1].high.center().y
 
     # trunks: stage-1 outputs up the sides, op and on further out
-    trunk = {"x1n": -6.5, "x1p": 6.5, "outn": -7.5, "outp": 7.5}
+    trunk = {"x1n": -6.5, "x1p": 6.5, "outn": -9.0, "outp": 9.0}
     for name, lo, hi in (("x1n", x1n_y, x1n_hi), ("x1p", x1p_y, x1p_hi)):
         x = trunk[name]
         via(cell, x, lo, 2, 3)
@@ -489,7 +490,7 @@ def draw_ocloop(cell, top, sense_x):
     ota = abba_mos(cell, "nmos", 4, 4, 1, y - 26.2, swap_right=True)  # xoa xob xob xoa
 
     # Metal2 tracks across the band
-    t = dict(sp=y - 0.2, vdd=y - 0.9, vint=y - 3.9, ip=y - 4.5, inn=y - 5.1, da=y - 12.6,
+    t = dict(sp=y - 0.2, vdd=y - 0.9, vint=y - 3.6, ip=y - 4.6, inn=y - 5.5, da=y - 12.6,
              db=y - 13.2, vdd2=y - 13.8, gp=y - 19.8, gn=y - 20.4)
     x_vint = inj[3].gates[-1].right - 0.15
     x_vdio = inj[2].gates[-1].right - 0.15
