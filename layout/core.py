@@ -76,7 +76,7 @@ def via(cell, x, y, low, high, nx=1, ny=1, flat=False):
                 cx = x - width / 2 + i * pitch
                 cy = y - height / 2 + j * pitch
                 rect(cell, VIA[level], cx, cy, cx + size, cy + size)
-        # pads: 0.05 around a cut, at least 0.38 square on inner metals for min area
+        # pads, inner ones 0.38 um square for the Metal2 to Metal4 minimum area
         for metal in (level, level + 1):
             margin = 0.42 if metal == 6 else (0.1 if level == 5 else 0.05)
             pw, ph = width + 2 * margin, height + 2 * margin
@@ -226,7 +226,7 @@ def ptap_ring(cell, x1, y1, x2, y2, width=0.6):
     place(cell, pcell("ptap1", w=f"{x2 - x1:.3f}u", l=w), x1, y2 - width)
     place(cell, pcell("ptap1", w=w, l=f"{y2 - y1 - 2 * width:.3f}u"), x1, y1 + width)
     place(cell, pcell("ptap1", w=w, l=f"{y2 - y1 - 2 * width:.3f}u"), x2 - width, y1 + width)
-    # the PCell metal stops short of the active ends, so close the ring in Metal1
+    # The PCell metal stops short of the active ends, so the ring is closed in Metal1.
     for yy in (y1, y2 - width):
         rect(cell, METAL[1], x1 + 0.08, yy + 0.08, x2 - 0.08, yy + width - 0.08)
     for xx in (x1, x2 - width):
@@ -247,7 +247,9 @@ def draw_tia():
     cell = layout.create_cell("tia")
     ptap_ring(cell, 0, 0, TIA_W, TIA_H)
 
-    # bleed resistor in two series halves, feedback resistor
+    # bleed and feedback resistors
+    # The 14 um bleed resistor is drawn as two 7 um halves in series, so the
+    # cell is no taller than the inverter; LVS merges them.
     rb1 = Res(cell, 0.5, 7, 1.2, 2.0)
     rb2 = Res(cell, 0.5, 7, 2.6, 2.0)
     rf  = Res(cell, 0.5, 6.5, 4.0, 2.5)
@@ -256,7 +258,7 @@ def draw_tia():
     mn = Mos(cell, "nmos", 12, 0.2, 4, 6.4, 2.0)
     mp = Mos(cell, "pmos", 24, 0.2, 8, 6.4, 6.2)
 
-    # supplies, with the nwell tie above the PMOS
+    # supplies, nwell tie above the PMOS
     vss_bar = mn.source("bottom")
     rect(cell, METAL[1], vss_bar.left, 0.3, vss_bar.left + 0.6, vss_bar.top)
     vdd_bar = mp.source("top", height=0.4)
@@ -271,18 +273,18 @@ def draw_tia():
     rect(cell, METAL[1], gn.left, gn.bottom, gn.right, gp.top)
     gate_y = (gn.bottom + gp.top) / 2
 
-    # drains on Metal2, joined by a Metal3 column at the inner side
+    # output column on Metal3
     out_x = TIA_W - 1.3
     dn = mn.drain(x2=out_x + 0.2)
     dp = mp.drain(x2=out_x + 0.2)
     via(cell, out_x, dn.center().y, 2, 3)
     via(cell, out_x, dp.center().y, 2, 3)
 
-    # bleed: rb1 low head to vss, heads joined at the top, rb2 low head is in
+    # bleed to vss
     rect(cell, METAL[1], rb1.low.left, 0.3, rb1.low.right, rb1.low.top)
     join(cell, 1, rb1.high, rb2.high)
 
-    # input: rb2 low head and the gate bar on Metal2 at gate level
+    # input at gate level
     in_y = gate_y
     via(cell, rb2.cx, rb2.low.center().y, 1, 3)
     wire(cell, 3, [(rb2.cx, rb2.low.center().y), (rb2.cx, in_y)])
@@ -290,7 +292,7 @@ def draw_tia():
     via(cell, gn.left + 0.3, in_y, 1, 2)
     wire(cell, 2, [(0.0, in_y), (gn.left + 0.3, in_y)])
 
-    # feedback: high head to the output column, low head is fb
+    # feedback, far end to fb
     high_y = rf.high.center().y
     via(cell, rf.cx, high_y, 1, 2)
     wire(cell, 2, [(rf.cx, high_y), (out_x, high_y)])
@@ -320,7 +322,8 @@ def draw_postamp(cell, y0):
     """Post-amplifier between y0 and y0 + PA_TOP; returns its port positions."""
     ptap_ring(cell, -PA_HALF, y0, PA_HALF, y0 + PA_TOP)
 
-    # tails and reference, their gates on one bar between the two tail rows
+    # tails and reference
+    # The second tail row is upside down, so both rows share one ibn bar.
     t1l = Mos(cell, "nmos", 24, 1, 12, -3.91 - 16.86, y0 + 1.6)
     mb  = Mos(cell, "nmos", 8, 1, 4, -2.91, y0 + 1.6)
     t1r = Mos(cell, "nmos", 24, 1, 12, 3.91, y0 + 1.6)
@@ -337,7 +340,7 @@ def draw_postamp(cell, y0):
     rect(cell, METAL[1], t1l.left + 0.3, t1l.top + 0.18, t1r.right - 0.3, row2 - 0.18)
     ibn_y = (t1l.top + row2) / 2
 
-    # reference diode and the ipa feed on the axis
+    # reference diode, ipa down the axis
     d = mb.drain()
     via(cell, 0, d.center().y, 2, 3)
     via(cell, 0, ibn_y, 1, 4)
@@ -394,8 +397,8 @@ def draw_postamp(cell, y0):
     x1p_hi = x1n_hi + PITCH
     for i, m in enumerate(p2):
         inner = i in (1, 2)
-        # gate bars run 0.9 um past the outer finger so that the Metal3
-        # drop from the stage-1 tracks stays clear of the drain column
+        # The gate bar runs 0.9 um past the outer finger, so the Metal3
+        # drop from the stage-1 track clears the drain column.
         if i < 2:
             g = m.gate("top", x1=m.gates[0].left - 0.9)
             gx = g.left + 0.15
@@ -413,9 +416,9 @@ def draw_postamp(cell, y0):
         wire(cell, 3, [(dx, d.center().y), (dx, ty)])
         via(cell, dx, ty, 2, 3)
 
-    # loads: eight halves, high heads on the vdd rail
-    # The inner halves sit over the stage-2 drain columns, so their drops
-    # share the drains' Via2 on the outn track.
+    # loads, high heads on the vdd rail
+    # The inner halves sit over the stage-2 drain columns and share their
+    # Via2 on the outn track.
     loads = []
     inner = p2[2].drains[0].center().x
     for i, name in enumerate(("x1n", "x1p", "outp", "outn")):
@@ -431,7 +434,7 @@ def draw_postamp(cell, y0):
         via(cell, r.cx, r.high.center().y, 1, 2)
     vdd_y = loads[0][1].high.center().y
 
-    # trunks: stage-1 outputs up the sides, op and on further out
+    # stage-1 trunks
     trunk = {"x1n": -6.5, "x1p": 6.5, "outn": -9.0, "outp": 9.0}
     for name, lo, hi in (("x1n", x1n_y, x1n_hi), ("x1p", x1p_y, x1p_hi)):
         x = trunk[name]
@@ -439,7 +442,7 @@ def draw_postamp(cell, y0):
         via(cell, x, hi, 2, 3)
         wire(cell, 3, [(x, lo), (x, hi)])
 
-    # horizontal tracks, each from its leftmost to its rightmost tap
+    # Metal2 tracks
     spans = {
         "x1n":  (x1n_y,  trunk["x1n"], p2[3].gates[-1].right + 0.75),
         "x1p":  (x1p_y,  p2[1].gates[0].left - 0.75, trunk["x1p"]),
@@ -489,13 +492,13 @@ def draw_ocloop(cell, top, sense_x):
     inj = abba_mos(cell, "pmos", 20, 0.5, 4, y - 11.6, gap=0.36)  # xia xib xib xia
     ota = abba_mos(cell, "nmos", 4, 4, 1, y - 26.2, swap_right=True)  # xoa xob xob xoa
 
-    # Metal2 tracks across the band
+    # Metal2 tracks
     t = dict(sp=y - 0.2, vdd=y - 0.9, vint=y - 3.6, ip=y - 4.6, inn=y - 5.5, da=y - 12.6,
              db=y - 13.2, vdd2=y - 13.8, gp=y - 19.8, gn=y - 20.4)
     x_vint = inj[3].gates[-1].right - 0.15
     x_vdio = inj[2].gates[-1].right - 0.15
 
-    # nwell with its tie above the loads
+    # nwell and its tie
     rect(cell, NWELL, -21.6, y - 0.16, 21.6, y - 3.1)
     rect(cell, NWELL, -8.9, y - 3.1, 8.9, y - 19.4)
     place(cell, pcell("ntap1", w="42u", l="1u"), -21.0, y - 1.4)
@@ -504,7 +507,7 @@ def draw_ocloop(cell, top, sense_x):
         via(cell, x, t["vdd"], 1, 2, nx=3)
     wire(cell, 2, [(-VDD_X, t["vdd"]), (VDD_X, t["vdd"])], 0.4)
 
-    # loads: one vdio gate bar, xla drain on it, xlb drain to the vint track
+    # OTA loads on one vdio gate bar
     la, lb = dev["xla"], dev["xlb"]
     for m in (la, lb):
         bar = m.source("top", x1=m.sources[0].left - 0.5, x2=m.sources[0].right + 0.5)
@@ -518,7 +521,7 @@ def draw_ocloop(cell, top, sense_x):
     via(cell, d.center().x, d.center().y, 1, 2)
     wire(cell, 2, [(d.center().x, d.center().y), (d.center().x, t["vint"])])
 
-    # injector pair: A gates vint, B gates vdio, drains to ip and in
+    # injector pair, A on vint and B on vdio
     source_x = []
     for i, m in enumerate(inj):
         right = i > 1
@@ -550,7 +553,7 @@ def draw_ocloop(cell, top, sense_x):
             wire(cell, 3, [(sx, bar.center().y), (sx, t["db"])])
             via(cell, sx, t["db"], 2, 3)
 
-    # degeneration resistors beside the pair, ct at their low heads
+    # degeneration resistors
     rda = Res(cell, 1, 8, -11.0, y - 18.78)
     rdb = Res(cell, 1, 8, 10.0, y - 18.78)
     via(cell, rda.cx, rda.high.center().y, 1, 2)
@@ -559,7 +562,8 @@ def draw_ocloop(cell, top, sense_x):
     wire(cell, 3, [(rdb.cx, rdb.high.center().y), (rdb.cx, t["db"])])
     via(cell, rdb.cx, t["db"], 2, 3)
 
-    # injector tail mirror: pd on one bottom gate bar, ct rail under xpd
+    # injector tail mirror
+    # The ct rail runs under xpd to join the two halves of xpt.
     pt1, pd, pt2 = dev["xpt1"], dev["xpd"], dev["xpt2"]
     for m in (pt1, pd, pt2):
         bar = m.source("top")
@@ -580,7 +584,7 @@ def draw_ocloop(cell, top, sense_x):
         wire(cell, 3, [(r.cx, ct_y), (r.cx, r.low.center().y)])
     wire(cell, 2, [(-VDD_X, t["vdd2"]), (VDD_X, t["vdd2"])], 0.4)
 
-    # OTA pair, guarded; A gates gp, B gates gn
+    # OTA pair in its guard ring, A on gp and B on gn
     ring_top = y - 20.9
     ptap_ring(cell, -12.0, y - 36.0, 12.0, ring_top)
     for m in ota:
@@ -608,7 +612,7 @@ def draw_ocloop(cell, top, sense_x):
     wire(cell, 2, [(ota[1].gates[0].left + 0.15, t["gn"]), (30.1, t["gn"])])
     wire(cell, 2, [(-x_vint, t["vint"]), (x_vint, t["vint"])])
 
-    # tail and bias mirror: one ibn bar under xto, xmd and xmr
+    # tail and bias mirror on one ibn bar
     to, md, mr = dev["xto"], dev["xmd"], dev["xmr"]
     to.gate("bottom")
     md.gate("top")
@@ -631,7 +635,9 @@ def draw_ocloop(cell, top, sense_x):
     via(cell, 0, rail.center().y, 2, 3)
     wire(cell, 3, [(0, pd_rail.center().y), (0, rail.center().y)])
 
-    # sense dividers: sp, gp and vss all on top heads
+    # sense dividers
+    # Each 96 um resistor is four 24 um segments in series, folded so that
+    # sp, gp and vss all land on top heads; LVS merges the segments.
     for sign, gate in ((-1, "gp"), (1, "gn")):
         segs = [Res(cell, 0.5, 24, sign * (35.0 - 1.4 * i) - 0.25, y - 26.0) for i in range(8)]
         for a, b in ((1, 2), (3, 4), (5, 6)):
@@ -652,7 +658,7 @@ def draw_ocloop(cell, top, sense_x):
         via(cell, x, top + 2.0, 2, 3)
         via(cell, sign * sense_x, t["sp"], 2, 3)
 
-    # ring to the vss columns
+    # supplies to the Metal4 columns
     for sign in (-1, 1):
         via(cell, sign * 11.7, y - 28.0, 1, 2)
         wire(cell, 2, [(sign * 11.7, y - 28.0), (sign * VSS_X, y - 28.0)], 0.4)
@@ -660,7 +666,7 @@ def draw_ocloop(cell, top, sense_x):
             via(cell, sign * VDD_X, ty, 2, 4)
         via(cell, sign * VSS_X, y - 28.0, 2, 4)
 
-    # integrating caps, vint on the left and vdio on the right
+    # integrating caps, vint left and vdio right
     cap = pcell("cmim", w=f"{LOOP_CAP}u", l=f"{LOOP_CAP}u")
     cap_y = y - 0.6 - LOOP_CAP
     place(cell, cap, -LOOP_CAP - 1.0, cap_y)
@@ -677,7 +683,7 @@ def draw_ocloop(cell, top, sense_x):
         via(cell, trunk, tab_y, 3, 4)
         wire(cell, 3, [(trunk, tab_y), (trunk, ota[0].bottom + (2.5 if sign > 0 else 1.5))])
 
-    # injector tracks, which the core carries on to its edges
+    # source tracks of the injector pair
     wire(cell, 2, [(rda.cx, t["da"]), (source_x[3], t["da"])])
     wire(cell, 2, [(source_x[1], t["db"]), (rdb.cx, t["db"])])
     return dict(half=LOOP_CAP + 1.6, bottom=tab_y - 1.5, ibn_y=ibn_y, sp_y=t["sp"],
@@ -693,11 +699,11 @@ def draw_core():
     tia, t = draw_tia()
     pa = draw_postamp(core, 0.0)
     loop = draw_ocloop(core, -1.5, pa["on_x"])
-    half = max(loop["half"], PA_HALF + 2.8 + TIA_W)
+    half = max(loop["half"], PA_HALF + 2.8 + TIA_W)    # supply columns between PA and TIA
     top = PA_TOP + 0.5
     bottom = loop["bottom"]
 
-    # TIA pair mirrored about the axis, inputs on the outer edges
+    # TIA pair, inputs on the outer edges
     tia_y = pa["tp_y"] - t["out_y"]
     place(core, tia, -half, tia_y)
     place(core, tia, half, tia_y, mirror=True)
@@ -729,13 +735,13 @@ def draw_core():
         via(core, sign * VSS_X, vss_y, 2, 4, nx=2, ny=2)
         via(core, sign * VDD_X, vdd_y, 2, 4, nx=2, ny=2)
 
-    # op and on from the loop's sense taps to the top edge
+    # op and on to the top edge
     for name, x in (("op", pa["op_x"]), ("on", pa["on_x"])):
         wire(core, 3, [(x, loop["sp_y"]), (x, top)])
         pin(core, 3, name, x - 0.15, top - 0.6, x + 0.15, top)
 
-    # Ports that the level above joins lie side by side on Metal2 at each
-    # edge: oc above in above fb, 0.6 um apart.
+    # The ports that the level above joins lie side by side on Metal2 at
+    # each edge, oc over in over fb at a 0.6 um pitch.
     for sign, suffix, (inject_y, inject_x) in ((-1, "p", loop["ip"]), (1, "n", loop["inn"])):
         edge = sign * half
         inner = edge - sign * 0.6
@@ -750,7 +756,7 @@ def draw_core():
         via(core, x, inject_y, 2, 3)
         wire(core, 2, [(x, inject_y), (inject_x, inject_y)])
 
-    # bias inputs on Metal4 up from the bottom edge
+    # bias and supply pins on the bottom edge
     wire(core, 4, [(0, bottom), (0, pa["ibn_y"])])
     pin(core, 4, "ipa", -0.15, bottom, 0.15, bottom + 0.6)
     wire(core, 4, [(1.2, bottom), (1.2, loop["ibn_y"])])
