@@ -15,7 +15,7 @@ YERDO is an optical receiver front end for IHP SG13G2, built from sg13_lv MOS de
                                        [constant-gm bias + start-up] --> PA tails, loop
 ```
 
-The core (both TIAs, the post-amplifier and the offset loop) is the block that will be drawn. The top level adds the comparator and the bias. Once the core is drawn, the `ac`, `noise` and `prbs` benches must take it from its extracted netlist at every corner and fail without it, while `supply` and `offset` keep the core schematic with its estimated wire loads; only the netlist for LVS leaves those loads out.
+The core (both TIAs, the post-amplifier and the offset loop) is drawn by `layout/core.py`, and every receiver bench that includes it simulates its extracted netlist (capacitance only). The top level adds the comparator and the bias, which stay schematics. The loops can be broken at the core's ports `fbp`, `fbn`, `ocp` and `ocn`, which lie beside `inp` and `inn` on the same metal at the cell's edges.
 
 | Cell | Ports | Function |
 |---|---|---|
@@ -24,7 +24,7 @@ The core (both TIAs, the post-amplifier and the offset loop) is the block that w
 | `ocloop` | `sp sn ip in ibn vdd vss` | Senses the post-amplifier outputs through rppd dividers, integrates on MIM capacitors, sources a differential current into the TIA inputs |
 | `comparator` | `inp inn clk q vdd vss` | Clock buffer, modified StrongARM with a separate integrating input stage (double tail), NAND SR latch |
 | `bias` | `ipa ioc vdd vss` | Beta-multiplier constant-gm bias with start-up, 50 uA and 20 uA at tt |
-| `core` | `inp inn op on ipa ioc vdd vss` | Two `tia`, `postamp` and `ocloop` |
+| `core` | `inp inn fbp fbn ocp ocn op on ipa ioc vdd vss` | Two `tia`, `postamp` and `ocloop`, drawn. `fbp`, `fbn` are the far ends of the feedback resistors and `ocp`, `ocn` the loop's injector outputs, which `yerdo_rx` joins to `inp`, `inn` |
 | `yerdo_rx` | `inp inn clk dout vdd vss` | `core`, `comparator` and `bias` |
 
 ## 2. Results
@@ -67,24 +67,28 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 ## 4. Use
 
-Two commands do all the set-up on a fresh machine and run the work:
+Two commands do all the set-up on a fresh machine and run the work. They are listed below.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the receiver's PRBS7 bench at the typical corner and prints its bit errors and eye height |
-| `make test` | Runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
-| `make sweep` | Device and TIA sizing benches at the three corners (outside CI) |
-| `make crossings` | The shorter benches at crossings of the specification's ranges (outside CI) |
+| `make sim` | Runs the receiver's PRBS7 bench at the typical corner and prints its bit errors, eye height and clock phase |
+| `make test` | Draws the core, runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
 
-Python 3 with numpy and pytest is needed; `make` installs the two packages where they are missing.
+Two more targets run longer sweeps outside CI, and their results are recorded in `doc/`. `make sweep` runs the device and TIA sizing benches at the three corners, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (`doc/crossings.md`). `make layout` alone writes `build/layout/core.gds` and is run by `make test`.
+
+Python 3 with numpy and pytest is needed; `make` installs the two packages where they are missing. KLayout's Python module draws the layout; `$PYTHON_EXE` is used where it is set.
 
 ## 5. Layout of the repository
+
+The files are arranged as follows.
 
 | Path | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block |
 | `bench/` | ngspice decks, one a bench, and the shared receiver fixture |
-| `yerdo/` | Measurement code: PRBS7 errors, eye height, supply tone |
+| `layout/` | The klayout.db script that draws the core |
+| `yerdo/` | Measurement code: PRBS7 errors, eye height over the comparator's aperture, supply tone |
 | `tests/` | Known-answer tests of the measurement code, its inputs, and the planted faults |
-| `signoff/` | Configuration, the locked limits copy and the pending list |
-| `doc/` | Design review table and design failures |
+| `signoff/` | Configurations of the receiver and the drawn core, the locked limits copies and the pending list |
+| `crossings/` | Configuration of the corners at the crossings of the ranges, outside CI |
+| `doc/` | Design review table, design failures, crossings and the layout plot |
