@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 # Run from the project root: $PYTHON_EXE layout/core.py
 
+import math
 import os
 import sys
 
@@ -29,6 +30,7 @@ ACTIV   = (1, 0)
 POLY    = (5, 0)
 CONT    = (6, 0)
 NWELL   = (31, 0)
+PSD     = (14, 0)
 METAL   = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA     = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 CUT     = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
@@ -464,230 +466,376 @@ def draw_postamp(cell, y0):
 # ------------------------------------------------------------------------------
 # Offset loop
 # ------------------------------------------------------------------------------
+# Bands from the top: injector row, PMOS bias and fold sources, long NMOS
+# mirrors, the sense pair in its guard ring and the OTA's reference tap.
+# Nets between the bands run on Metal3 columns in a channel each side of
+# the devices, fed by Metal2 stubs. Resistors stand in banks at the edges.
 
-LOOP_CAP = 36.0    # side of each integrating cap
+LOOP_CAP = 36.0    # side of each cmim
+
+# Metal3 channel columns
+# x = 23.2 and 24.4 stay free for the via stacks onto the supply columns.
+COLUMN = {
+    "gf":   -21.6, "fa":  -22.2, "nd":  -23.8, "kr":  -25.0,
+    "kb":   -25.6, "ibn": -26.2, "gp":  -26.8,
+    "vint":  21.6, "fb":   22.2, "pr":   23.8, "nk":   25.0,
+    "nr":    25.6, "pcg":  26.2, "co":   26.8, "gn":   27.4,
+}
+
+
+class Nets:
+    """Metal2 and Metal3 shapes tagged with their nets, checked for shorts."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.boxes = []
+        self.reach = {}
+
+    def wire(self, net, level, points, width=0.3):
+        h = width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            box = rect(self.cell, METAL[level], min(x1, x2) - h, min(y1, y2) - h,
+                       max(x1, x2) + h, max(y1, y2) + h)
+            self.boxes.append((level, net, box))
+
+    def via(self, net, x, y, low, high, flat=False):
+        via(self.cell, x, y, low, high, flat=flat)
+        for level in range(max(low, 2), min(high, 3) + 1):
+            half = 0.19 if low < level < high else 0.145
+            self.boxes.append((level, net, db.DBox(x - half, y - half, x + half, y + half)))
+
+    def extend(self, net, y):
+        low, high = self.reach.get(net, (y, y))
+        self.reach[net] = (min(low, y), max(high, y))
+
+    def tap(self, net, x, y):
+        """Metal2 stub from (x, y) to the net's column."""
+        column = COLUMN[net]
+        self.wire(net, 2, [(x, y), (column, y)])
+        self.via(net, column, y, 2, 3)
+        self.extend(net, y)
+
+    def ground(self, x, y, net="vss"):
+        """Metal2 stub from (x, y) to the supply column on its side."""
+        column = math.copysign(VSS_X if net == "vss" else VDD_X, x)
+        self.wire(net, 2, [(x, y), (column, y)])
+        self.via(net, column, y, 2, 4)
+
+    def columns(self):
+        for net, (low, high) in self.reach.items():
+            self.wire(net, 3, [(COLUMN[net], low), (COLUMN[net], high)])
+
+    def check(self):
+        for i, (level, net, box) in enumerate(self.boxes):
+            grown = box.enlarged(db.DVector(0.205, 0.205))
+            for other_level, other_net, other in self.boxes[i + 1:]:
+                if level == other_level and net != other_net and grown.overlaps(other):
+                    raise SystemExit(f"Metal{level} {net} meets {other_net} at {box}")
+
+
+def active_size(kind, w, l, ng=1):
+    child = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
+    box = shapes(child, ACTIV, 0, 0)[0]
+    return box.width(), box.height()
+
+
+def head_offset(w, l):
+    """Height of a straight rppd's top head centre above its origin."""
+    heads = sorted(shapes(pcell("rppd", w=f"{w}u", l=f"{l}u", b=0), METAL[1], 0, 0),
+                   key=lambda b: b.bottom)
+    return heads[-1].center().y
+
+
+def mos_row(nets, kind, w, l, top, source, gate, drain, swap=False):
+    """One single-finger device centred on the axis, its active top at top.
+
+    The source stripe is on the left (the right with swap) and the drain
+    opposite; each reaches its column or supply at mid height, and the
+    gate bar above reaches its column from the end nearer to it.
+    """
+    width, height = active_size(kind, w, l)
+    m = Mos(nets.cell, kind, w, l, 1, -width / 2, top - height, swap)
+    s, d = m.sources[0], m.drains[0]
+    mid = (m.bottom + m.top) / 2
+    if gate == drain:
+        bar = m.gate("top", x1=d.left if swap else None, x2=None if swap else d.right)
+        rect(nets.cell, METAL[1], d.left, d.top, d.right, bar.bottom)
+    else:
+        bar = m.gate("top")
+        x = bar.left + 0.15 if COLUMN[gate] < 0 else bar.right - 0.15
+        nets.via(gate, x, bar.center().y, 1, 2)
+        nets.tap(gate, x, bar.center().y)
+    for stripe, net in ((s, source), (d, drain)):
+        x = stripe.center().x
+        nets.via(net, x, mid, 1, 2)
+        if net in ("vss", "vdd"):
+            nets.ground(x, mid, net)
+        else:
+            nets.tap(net, x, mid)
+    return m
 
 
 def draw_ocloop(cell, top, sense_x):
     """Offset loop below y = top, sensing op and on at x = -sense_x and sense_x.
 
-    Returns its half width, bottom edge and port positions. The integrating
-    caps lie over the loop's own devices, mirrored about the axis, with
-    their vdd plates on Metal5 and the top plates tapped below.
+    Returns its half width, bottom edge and port positions. The two caps
+    lie over the loop, mirrored about the axis, with their vss plates on
+    Metal5 and the top plates tapped from the channel columns.
     """
     y = top
-    place_table = {
-        # name: kind, w, l, ng, x, y (active lower left), swap
-        "xla":  ("pmos", 0.3, 20, 1, -21.28, y - 2.7,  False),
-        "xlb":  ("pmos", 0.3, 20, 1, 0.6,    y - 2.7,  True),
-        "xpt1": ("pmos", 16, 0.5, 4, -6.09,  y - 18.8, False),
-        "xpd":  ("pmos", 16, 0.5, 4, -1.91,  y - 18.8, False),
-        "xpt2": ("pmos", 16, 0.5, 4, 2.27,   y - 18.8, False),
-        "xto":  ("nmos", 0.15, 10, 1, -5.37, y - 29.3, False),
-        "xmd":  ("nmos", 2, 1, 1, -8.0,      y - 32.2, False),
-        "xmr":  ("nmos", 2, 1, 1, 6.32,      y - 32.2, True),
-    }
-    dev = {name: Mos(cell, kind, w, l, ng, dx, dy, swap)
-           for name, (kind, w, l, ng, dx, dy, swap) in place_table.items()}
-    inj = abba_mos(cell, "pmos", 20, 0.5, 4, y - 11.6, gap=0.36)  # xia xib xib xia
-    ota = abba_mos(cell, "nmos", 4, 4, 1, y - 26.2, swap_right=True)  # xoa xob xob xoa
+    nets = Nets(cell)
 
-    # Metal2 tracks
-    t = dict(sp=y - 0.2, vdd=y - 0.9, vint=y - 3.6, ip=y - 4.6, inn=y - 5.5, da=y - 12.6,
-             db=y - 13.2, vdd2=y - 13.8, gp=y - 19.8, gn=y - 20.4)
-    x_vint = inj[3].gates[-1].right - 0.15
-    x_vdio = inj[2].gates[-1].right - 0.15
+    # Metal2 tracks of the injector band
+    t = dict(sp=y - 0.5, ip=y - 1.2, inn=y - 1.8, vint=y - 2.4, gf=y - 3.0, ibn=y - 3.6,
+             sc=y - 10.4, sf=y - 11.0, dd=y - 11.6)
 
-    # nwell and its tie
-    rect(cell, NWELL, -21.6, y - 0.16, 21.6, y - 3.1)
-    rect(cell, NWELL, -8.9, y - 3.1, 8.9, y - 19.4)
-    place(cell, pcell("ntap1", w="42u", l="1u"), -21.0, y - 1.4)
-    rect(cell, METAL[1], -20.9, y - 1.32, 20.9, y - 0.48)
-    for x in (-18, -9, 0, 9, 18):
-        via(cell, x, t["vdd"], 1, 2, nx=3)
-    wire(cell, 2, [(-VDD_X, t["vdd"]), (VDD_X, t["vdd"])], 0.4)
-
-    # OTA loads on one vdio gate bar
-    la, lb = dev["xla"], dev["xlb"]
-    for m in (la, lb):
-        bar = m.source("top", x1=m.sources[0].left - 0.5, x2=m.sources[0].right + 0.5)
-        rect(cell, METAL[1], bar.left, bar.bottom, bar.right, y - 1.2)
-    vdio_bar = la.gate("bottom", x2=0.0)
-    lb.gate("bottom", x1=0.0)
-    d = la.drains[0]
-    rect(cell, METAL[1], d.left, vdio_bar.top, d.right, d.top)
-    d = lb.drains[0]
-    rect(cell, METAL[1], d.left - 0.065, d.bottom, d.right + 0.065, d.top + 0.1)
-    via(cell, d.center().x, d.center().y, 1, 2)
-    wire(cell, 2, [(d.center().x, d.center().y), (d.center().x, t["vint"])])
-
-    # injector pair, A on vint and B on vdio
-    source_x = []
-    for i, m in enumerate(inj):
-        right = i > 1
-        g = m.gate("top")
-        gx = g.right - 0.15 if right else g.left + 0.15
-        via(cell, gx, g.center().y, 1, 3)
-        if i in (0, 3):
-            wire(cell, 3, [(gx, g.center().y), (gx, t["vint"])])
-            via(cell, gx, t["vint"], 2, 3)
-            dx = m.drains[-1].center().x if right else m.drains[0].center().x
-            net = "ip"
-        else:
-            wire(cell, 3, [(gx, g.center().y), (gx, vdio_bar.center().y)])
-            via(cell, gx, vdio_bar.center().y, 1, 3)
-            dx = m.drains[0].center().x if right else m.drains[-1].center().x
-            net = "inn"
-        rail = m.drain()
-        via(cell, dx, rail.center().y, 2, 3)
-        wire(cell, 3, [(dx, rail.center().y), (dx, t[net])])
-        via(cell, dx, t[net], 2, 3)
+    # injectors and their diode, D A B B A D
+    # xnc halves (A) inject at ip, xnf halves (B) at in, xmd halves (D) are the diode.
+    ptap_ring(cell, -18.0, y - 12.7, 18.0, y - 3.9)
+    role = (("ibn", "ibn", "dd"), ("vint", "ip", "sc"), ("gf", "inn", "sf"),
+            ("gf", "inn", "sf"), ("vint", "ip", "sc"), ("ibn", "ibn", "dd"))
+    inj = [Mos(cell, "nmos", 8, 2, 2, -16.68 + 5.66 * i, y - 9.3) for i in range(6)]
+    for i, (m, (gate, drain, source)) in enumerate(zip(inj, role)):
+        bar = m.gate("top")
+        gx = bar.left + 0.15 if i < 3 else bar.right - 0.15
+        nets.via(gate, gx, bar.center().y, 1, 3)
+        nets.wire(gate, 3, [(gx, bar.center().y), (gx, t[gate])])
+        nets.via(gate, gx, t[gate], 2, 3)
+        dx = m.drains[0].center().x
+        nets.via(drain, dx, (m.bottom + m.top) / 2, 1, 3)
+        nets.wire(drain, 3, [(dx, (m.bottom + m.top) / 2), (dx, t[drain])])
+        nets.via(drain, dx, t[drain], 2, 3)
         bar = m.source("bottom")
-        sx = bar.center().x
-        source_x.append(sx)
-        if i in (0, 3):
-            via(cell, sx, bar.center().y, 1, 2)
-            wire(cell, 2, [(sx, bar.center().y), (sx, t["da"])])
+        nets.via(source, dx, bar.center().y, 1, 3)
+        nets.wire(source, 3, [(dx, bar.center().y), (dx, t[source])])
+        nets.via(source, dx, t[source], 2, 3)
+    ip_x, in_x = inj[1].drains[0].center().x, inj[3].drains[0].center().x
+    nets.wire("ip", 2, [(ip_x, t["ip"]), (inj[4].drains[0].center().x, t["ip"])])
+    nets.wire("inn", 2, [(inj[2].drains[0].center().x, t["inn"]), (in_x, t["inn"])])
+    nets.wire("vint", 2, [(inj[1].gates[0].left + 0.15, t["vint"]), (inj[4].gates[-1].right - 0.15, t["vint"])])
+    nets.tap("vint", inj[4].gates[-1].right - 0.15, t["vint"])
+    nets.wire("gf", 2, [(inj[3].gates[-1].right - 0.15, t["gf"]), (inj[2].gates[0].left + 0.15, t["gf"])])
+    nets.tap("gf", inj[2].gates[0].left + 0.15, t["gf"])
+    nets.wire("ibn", 2, [(inj[5].gates[-1].right - 0.15, t["ibn"]), (inj[0].gates[0].left + 0.15, t["ibn"])])
+    nets.tap("ibn", inj[0].gates[0].left + 0.15, t["ibn"])
+
+    # ring to vss
+    nets.via("vss", -17.7, y - 7.3, 1, 2)
+    nets.ground(-17.7, y - 7.3)
+
+    # PMOS unit pairs, mirrored about the axis
+    # Sources face the axis and share one vdd spine, drains face the channels.
+    ntap_y = y - 14.6
+    place(cell, pcell("ntap1", w="42u", l="1u"), -21.0, ntap_y)
+    rect(cell, METAL[1], -20.9, ntap_y + 0.08, 20.9, ntap_y + 0.92)
+    for x in (-18, -9, 9, 18):
+        nets.via("vdd", x, ntap_y + 0.5, 1, 2)
+    nets.wire("vdd", 2, [(-VDD_X, ntap_y + 0.5), (VDD_X, ntap_y + 0.5)], 0.4)
+    for sign in (-1, 1):
+        nets.via("vdd", sign * VDD_X, ntap_y + 0.5, 2, 4)
+    pairs = (("pr", "nk"), ("nr", "nr"), ("fa", "fb"), ("fa", "fb"), ("fa", "fb"))
+    for k, (left_net, right_net) in enumerate(pairs):
+        bottom = y - 18.2 - 3.0 * k
+        mid = bottom + 1.0
+        left = Mos(cell, "pmos", 2, 20, 1, -21.0, bottom, swap=True)
+        right = Mos(cell, "pmos", 2, 20, 1, 0.32, bottom)
+        rect(cell, METAL[1], -0.55, bottom, 0.55, bottom + 2.0)
+        rect(cell, PSD, -0.2, bottom - 0.3, 0.2, bottom + 2.3)    # bridges the 0.28 um notch
+        d = left.drains[0]
+        if left_net == "pr":
+            bar = left.gate("bottom", x1=d.left)
+            rect(cell, METAL[1], d.left, bar.top, d.right, d.bottom)
         else:
-            via(cell, sx, bar.center().y, 1, 3)
-            wire(cell, 3, [(sx, bar.center().y), (sx, t["db"])])
-            via(cell, sx, t["db"], 2, 3)
+            bar = left.gate("bottom")
+            nets.via(left_net, d.center().x, mid, 1, 2)
+            if left_net != "nr":
+                nets.tap(left_net, d.center().x, mid)
+        gate_y = bar.center().y
+        bar = right.gate("bottom")
+        nets.via("pr", -0.81, gate_y, 1, 2)
+        nets.via("pr", 0.81, gate_y, 1, 2)
+        nets.wire("pr", 2, [(-0.81, gate_y), (0.81, gate_y)])
+        nets.via("pr", bar.right - 0.15, gate_y, 1, 2)
+        nets.tap("pr", bar.right - 0.15, gate_y)
+        x = right.drains[0].center().x
+        nets.via(right_net, x, mid, 1, 2)
+        if right_net == "nr":
+            nets.wire("nr", 2, [(d.center().x, mid), (x, mid)])
+        nets.tap(right_net, x, mid)
+    rect(cell, METAL[1], -0.15, bottom, 0.15, ntap_y + 0.5)
 
-    # degeneration resistors
-    rda = Res(cell, 1, 8, -11.0, y - 18.78)
-    rdb = Res(cell, 1, 8, 10.0, y - 18.78)
-    via(cell, rda.cx, rda.high.center().y, 1, 2)
-    wire(cell, 2, [(rda.cx, rda.high.center().y), (rda.cx, t["da"])])
-    via(cell, rdb.cx, rdb.high.center().y, 1, 3)
-    wire(cell, 3, [(rdb.cx, rdb.high.center().y), (rdb.cx, t["db"])])
-    via(cell, rdb.cx, t["db"], 2, 3)
+    # cascodes at the outer ends, drains tapped below
+    casc_y = bottom - 2.0
+    xca = Mos(cell, "pmos", 0.5, 2, 1, -21.0, casc_y)
+    xcb = Mos(cell, "pmos", 0.5, 2, 1, 18.32, casc_y, swap=True)
+    gate_y = xca.gate("top").center().y
+    xcb.gate("top")
+    nets.via("pcg", -18.81, gate_y, 1, 2)
+    nets.via("pcg", 18.81, gate_y, 1, 2)
+    nets.wire("pcg", 2, [(-18.81, gate_y), (18.81, gate_y)])
+    nets.tap("pcg", 18.81, gate_y)
+    tab_y = casc_y - 0.6
+    for m, source, drain in ((xca, "fa", "nd"), (xcb, "fb", "vint")):
+        s, d = m.sources[0], m.drains[0]
+        nets.via(source, s.center().x, casc_y + 0.25, 1, 2)
+        nets.tap(source, s.center().x, casc_y + 0.25)
+        x = d.center().x
+        rect(cell, METAL[1], x - 0.15, tab_y - 0.15, x + 0.15, d.bottom)
+        nets.via(drain, x, tab_y, 1, 2)
+        nets.tap(drain, x, tab_y)
+    rect(cell, NWELL, -21.6, tab_y, 21.6, ntap_y + 1.3)
 
-    # injector tail mirror
-    # The ct rail runs under xpd to join the two halves of xpt.
-    pt1, pd, pt2 = dev["xpt1"], dev["xpd"], dev["xpt2"]
-    for m in (pt1, pd, pt2):
-        bar = m.source("top")
-        via(cell, bar.center().x, bar.center().y, 1, 2)
-        wire(cell, 2, [(bar.center().x, bar.center().y), (bar.center().x, t["vdd2"])])
-        m.gate("bottom")
-    rect(cell, METAL[1], pt1.left + 0.3, pt1.bottom - 0.48, pt2.right - 0.3, pt1.bottom - 0.18)
-    pd_gate_y = pt1.bottom - 0.33
-    ct_y = pt1.bottom + 1.0
-    pt1.drain(y=ct_y, x1=rda.cx, x2=rdb.cx)
-    pt2.drain(y=ct_y)
-    pd_rail = pd.drain(y=pt1.top - 1.0)
-    via(cell, 0, pd_rail.center().y, 2, 3)
-    via(cell, 0, pd_gate_y, 1, 3)
-    for r in (rda, rdb):
-        via(cell, r.cx, ct_y, 2, 3)
-        via(cell, r.cx, r.low.center().y, 1, 3)
-        wire(cell, 3, [(r.cx, ct_y), (r.cx, r.low.center().y)])
-    wire(cell, 2, [(-VDD_X, t["vdd2"]), (VDD_X, t["vdd2"])], 0.4)
+    # long NMOS mirrors, one a row
+    rows = (
+        # kind, w, l, source, gate, drain, swap
+        ("nmos", 2,   2,  "kr",  "nk", "nk",   False),   # xkr
+        ("nmos", 2,   2,  "kb",  "nk", "vint", False),   # xkb
+        ("nmos", 0.5, 40, "vss", "kr", "kr",   True),    # xlr
+        ("nmos", 0.5, 40, "vss", "nd", "nd",   True),    # xla
+        ("nmos", 0.5, 40, "vss", "nd", "kb",   True),    # xlb
+        None,                                            # substrate tie
+        ("nmos", 0.5, 40, "vss", "nr", "nr",   False),   # xnr
+        ("nmos", 0.5, 40, "vss", "nr", "pcg",  False),   # xss
+        ("nmos", 0.5, 40, "vss", "nr", "co",   False),   # xto, first half
+        ("nmos", 0.5, 40, "vss", "nr", "co",   False),   # xto, second half
+        ("nmos", 4,   4,  "pcg", "co", "vdd",  True),    # xsf, first half
+        ("nmos", 4,   4,  "pcg", "co", "vdd",  True),    # xsf, second half
+    )
+    row_top = tab_y - 1.8
+    for spec in rows:
+        if spec is None:
+            place(cell, pcell("ptap1", w="40u", l="0.6u"), -20.0, row_top - 0.6)
+            rect(cell, METAL[1], -19.92, row_top - 0.52, 19.92, row_top - 0.08)
+            nets.via("vss", -19.6, row_top - 0.3, 1, 2)
+            nets.ground(-19.6, row_top - 0.3)
+            row_top -= 1.6
+            continue
+        m = mos_row(nets, *spec[:3], row_top, *spec[3:])
+        row_top = m.bottom - 1.0
 
-    # OTA pair in its guard ring, A on gp and B on gn
-    ring_top = y - 20.9
-    ptap_ring(cell, -12.0, y - 36.0, 12.0, ring_top)
-    for m in ota:
+    # sense pair, two ABBA rows on one co bar, in its guard ring
+    base = row_top - 8.2
+    upper = abba_mos(cell, "nmos", 5, 10, 1, base, gap=0.4, swap_right=True)
+    lower = abba_mos(cell, "nmos", 5, 10, 1, base - 5.7, gap=0.4, swap_right=True)
+    ptap_ring(cell, -23.5, base - 8.4, 23.5, base + 7.7)
+    for m in upper:
         m.source("bottom")
-    ota[0].source("bottom", x2=ota[3].sources[-1].right)
-    for i, m in enumerate(ota):
-        right = i > 1
-        g = m.gate("top")
-        gx = g.right - 0.15 if right else g.left + 0.15
-        if i in (0, 3):
-            via(cell, gx, g.center().y, 1, 3)
-            wire(cell, 3, [(gx, g.center().y), (gx, t["gp"])])
-            via(cell, gx, t["gp"], 2, 3)
-            rail_y, tx = m.bottom + 2.5, (x_vdio if right else -x_vdio)
-        else:
-            via(cell, gx, g.center().y, 1, 2)
-            wire(cell, 2, [(gx, g.center().y), (gx, t["gn"])])
-            rail_y, tx = m.bottom + 1.5, (x_vint if right else -x_vint)
-        m.drain(y=rail_y, x1=min(tx, m.drains[0].center().x), x2=max(tx, m.drains[0].center().x))
-        via(cell, tx, rail_y, 2, 3)
-    for sign in (-1, 1):
-        wire(cell, 3, [(sign * x_vdio, vdio_bar.center().y), (sign * x_vdio, ota[0].bottom + 2.5)])
-        wire(cell, 3, [(sign * x_vint, t["vint"]), (sign * x_vint, ota[0].bottom + 1.5)])
-    wire(cell, 2, [(-30.1, t["gp"]), (ota[3].gates[-1].right - 0.15, t["gp"])])
-    wire(cell, 2, [(ota[1].gates[0].left + 0.15, t["gn"]), (30.1, t["gn"])])
-    wire(cell, 2, [(-x_vint, t["vint"]), (x_vint, t["vint"])])
+    for m in lower:
+        m.source("top")
+    upper[0].source("bottom", x2=upper[3].sources[-1].right)
+    nets.via("co", 21.6, base - 0.35, 1, 2)
+    nets.tap("co", 21.6, base - 0.35)
+    for row, sign in ((upper, 1), (lower, -1)):
+        edge = row[0].top if sign > 0 else row[0].bottom
+        mid = (row[0].top + row[0].bottom) / 2
+        line = dict(gn=edge + sign * 1.1, gp=edge + sign * 1.7, fa=mid + 1.2, fb=mid - 1.2)
+        gate_x, drain_x = [], []
+        for i, m in enumerate(row):
+            bar = m.gate("top" if sign > 0 else "bottom")
+            gate, drain = ("gp", "fa") if i in (0, 3) else ("gn", "fb")
+            x = bar.center().x
+            rect(cell, METAL[1], x - 0.15, min(bar.center().y, line[gate]),
+                 x + 0.15, max(bar.center().y, line[gate]))
+            nets.via(gate, x, line[gate], 1, 2)
+            dx = m.drains[0].center().x
+            nets.via(drain, dx, line[drain], 1, 2)
+            gate_x.append(x)
+            drain_x.append(dx)
+        nets.wire("gp", 2, [(gate_x[3], line["gp"]), (gate_x[0], line["gp"])])
+        nets.tap("gp", gate_x[0], line["gp"])
+        nets.wire("gn", 2, [(gate_x[1], line["gn"]), (gate_x[2], line["gn"])])
+        nets.tap("gn", gate_x[2], line["gn"])
+        nets.wire("fa", 2, [(drain_x[3], line["fa"]), (drain_x[0], line["fa"])])
+        nets.tap("fa", drain_x[0], line["fa"])
+        nets.wire("fb", 2, [(drain_x[1], line["fb"]), (drain_x[2], line["fb"])])
+        nets.tap("fb", drain_x[2], line["fb"])
+    for ring_y in (base + 2.5, base - 3.2):
+        for sign in (-1, 1):
+            nets.via("vss", sign * VSS_X, ring_y, 1, 4)
 
-    # tail and bias mirror on one ibn bar
-    to, md, mr = dev["xto"], dev["xmd"], dev["xmr"]
-    to.gate("bottom")
-    md.gate("top")
-    mr.gate("top")
-    rect(cell, METAL[1], md.left, to.bottom - 0.72, mr.right, to.bottom - 0.16)
-    ibn_y = to.bottom - 0.44
-    s = to.sources[0]
-    rect(cell, METAL[1], s.left - 0.2, s.bottom, s.right, s.top)
-    s = s.center()
-    via(cell, s.x, s.y, 1, 2, flat=True)
-    via(cell, -11.7, s.y, 1, 2)
-    wire(cell, 2, [(s.x, s.y), (-11.7, s.y)])
-    d = to.drains[0]
-    rect(cell, METAL[1], d.left, d.bottom, d.right, ota[0].bottom - 0.3)
-    d = md.drains[0]
-    rect(cell, METAL[1], d.left, d.top, d.right, to.bottom - 0.5)
-    md.source("bottom", x1=-11.7)
-    mr.source("bottom", x2=11.7)
-    rail = mr.drain(x1=0.0)
-    via(cell, 0, rail.center().y, 2, 3)
-    wire(cell, 3, [(0, pd_rail.center().y), (0, rail.center().y)])
+    # OTA reference tap, 65 um long, below the ring
+    # Its contact stripes are only 0.26 um tall, too small for a via, so
+    # both drop to stubs below.
+    xmo = Mos(cell, "nmos", 0.15, 65, 1, -32.87, base - 9.9)
+    bar = xmo.gate("top")
+    nets.via("ibn", COLUMN["ibn"], bar.center().y, 1, 3)
+    nets.extend("ibn", bar.center().y)
+    drop_y = xmo.bottom - 0.7
+    for stripe in (xmo.sources[0], xmo.drains[0]):
+        x = stripe.center().x
+        rect(cell, METAL[1], x - 0.15, drop_y - 0.15, x + 0.15, stripe.top)
+    x = xmo.drains[0].center().x
+    nets.via("pr", x, drop_y, 1, 2)
+    nets.tap("pr", x, drop_y)
+    x = xmo.sources[0].center().x
+    nets.via("vss", x, drop_y, 1, 2)
+    nets.ground(x, drop_y)
 
-    # sense dividers
-    # Each 96 um resistor is four 24 um segments in series, folded so that
-    # sp, gp and vss all land on top heads; LVS merges the segments.
+    # sense resistors, about 50 kohm each
+    # Each is four 24 um segments in series, folded so that both ends land
+    # on top heads, and LVS merges them. The inner end is the tap.
+    head = head_offset(0.5, 24)
     for sign, gate in ((-1, "gp"), (1, "gn")):
-        segs = [Res(cell, 0.5, 24, sign * (35.0 - 1.4 * i) - 0.25, y - 26.0) for i in range(8)]
-        for a, b in ((1, 2), (3, 4), (5, 6)):
-            join(cell, 1, segs[a].high, segs[b].high)
-        for a, b in ((0, 1), (2, 3), (4, 5), (6, 7)):
-            join(cell, 1, segs[a].low, segs[b].low)
-        head_y = segs[0].high.center().y
+        segs = [Res(cell, 0.5, 24, sign * (36.6 - 1.4 * i) - 0.25, t["sp"] - head) for i in range(4)]
+        join(cell, 1, segs[0].low, segs[1].low)
+        join(cell, 1, segs[1].high, segs[2].high)
+        join(cell, 1, segs[2].low, segs[3].low)
+        x = segs[3].cx
+        tap = "sp" if sign < 0 else "sn"
+        nets.via(tap, x, t["sp"], 1, 2)
+        nets.wire(tap, 2, [(x, t["sp"]), (sign * sense_x, t["sp"])])
+        nets.via(tap, sign * sense_x, t["sp"], 2, 3)
         x = segs[0].cx
-        via(cell, x, head_y, 1, 2)
-        wire(cell, 2, [(x, head_y), (x, t["sp"]), (sign * sense_x, t["sp"])])
-        x = sign * 30.1
-        via(cell, x, head_y, 1, 3)
-        wire(cell, 3, [(x, head_y), (x, t[gate])])
-        via(cell, x, t[gate], 2, 3)
-        x = segs[7].cx
-        via(cell, x, head_y, 1, 3)
-        wire(cell, 3, [(x, head_y), (x, top + 2.0)])
-        via(cell, x, top + 2.0, 2, 3)
-        via(cell, sign * sense_x, t["sp"], 2, 3)
+        nets.via(gate, x, t["sp"], 1, 3)
+        nets.wire(gate, 3, [(x, t["sp"]), (x, y - 4.0)])
+        nets.via(gate, x, y - 4.0, 2, 3)
+        nets.tap(gate, x, y - 4.0)
 
-    # supplies to the Metal4 columns
-    for sign in (-1, 1):
-        via(cell, sign * 11.7, y - 28.0, 1, 2)
-        wire(cell, 2, [(sign * 11.7, y - 28.0), (sign * VSS_X, y - 28.0)], 0.4)
-        for ty in (t["vdd"], t["vdd2"]):
-            via(cell, sign * VDD_X, ty, 2, 4)
-        via(cell, sign * VSS_X, y - 28.0, 2, 4)
+    # degeneration resistors, vss on the top heads
+    head = head_offset(1, 25)
+    for x, net in ((-30.4, "sc"), (-28.4, "dd"), (30.4, "sf")):
+        r = Res(cell, 1, 25, x - 0.5, y - 5.0 - head)
+        nets.via("vss", x, r.high.center().y, 1, 2)
+        nets.via(net, x, r.low.center().y, 1, 3)
+        nets.wire(net, 3, [(x, r.low.center().y), (x, t[net])])
+        nets.via(net, x, t[net], 2, 3)
+    nets.wire("sc", 2, [(-30.4, t["sc"]), (inj[4].drains[0].center().x, t["sc"])])
+    nets.wire("dd", 2, [(-28.4, t["dd"]), (inj[5].drains[0].center().x, t["dd"])])
+    nets.wire("sf", 2, [(inj[2].drains[0].center().x, t["sf"]), (30.4, t["sf"])])
+    nets.ground(-30.4, y - 5.0)
+    nets.ground(30.4, y - 5.0)
 
-    # integrating caps, vint left and vdio right
+    # gate filter resistor, four segments below the left bank
+    head = head_offset(0.5, 24)
+    segs = [Res(cell, 0.5, 24, -36.6 + 1.4 * i - 0.25, y - 27.0 - head) for i in range(4)]
+    join(cell, 1, segs[0].low, segs[1].low)
+    join(cell, 1, segs[1].high, segs[2].high)
+    join(cell, 1, segs[2].low, segs[3].low)
+    for seg, net, jog_y in ((segs[3], "ibn", y - 28.3), (segs[0], "gf", y - 27.7)):
+        nets.via(net, seg.cx, y - 27.0, 1, 3)
+        nets.wire(net, 3, [(seg.cx, y - 27.0), (seg.cx, jog_y)])
+        nets.via(net, seg.cx, jog_y, 2, 3)
+        nets.tap(net, seg.cx, jog_y)
+
+    # caps, gf left and vint right, bottom plates on vss
     cap = pcell("cmim", w=f"{LOOP_CAP}u", l=f"{LOOP_CAP}u")
     cap_y = y - 0.6 - LOOP_CAP
     place(cell, cap, -LOOP_CAP - 1.0, cap_y)
     place(cell, cap, LOOP_CAP + 1.0, cap_y, mirror=True)
     for sign in (-1, 1):
         for k in range(6):
-            via(cell, sign * VDD_X, cap_y + 2 + 6.4 * k, 4, 5, nx=2, ny=2)
-    tab_y = cap_y - 2.3
-    for sign, trunk in ((-1, -x_vint), (1, x_vdio)):
-        x = sign * 6.0
-        rect(cell, METAL[6], x - 0.82, tab_y - 0.82, x + 0.82, cap_y + 1.0)
-        via(cell, x, tab_y, 4, 6)
-        wire(cell, 4, [(x, tab_y), (trunk, tab_y)])
-        via(cell, trunk, tab_y, 3, 4)
-        wire(cell, 3, [(trunk, tab_y), (trunk, ota[0].bottom + (2.5 if sign > 0 else 1.5))])
+            via(cell, sign * VSS_X, cap_y + 2 + 6.4 * k, 4, 5, nx=2, ny=2)
+    plate_y = cap_y - 2.3
+    for net in ("gf", "vint"):
+        x = COLUMN[net]
+        rect(cell, METAL[6], x - 0.82, plate_y - 0.82, x + 0.82, cap_y + 1.0)
+        nets.via(net, x, plate_y, 3, 6)
+        nets.extend(net, plate_y)
 
-    # source tracks of the injector pair
-    wire(cell, 2, [(rda.cx, t["da"]), (source_x[3], t["da"])])
-    wire(cell, 2, [(source_x[1], t["db"]), (rdb.cx, t["db"])])
-    return dict(half=LOOP_CAP + 1.6, bottom=tab_y - 1.5, ibn_y=ibn_y, sp_y=t["sp"],
-                ip=(t["ip"], inj[3].drains[-1].center().x), inn=(t["inn"], inj[1].drains[-1].center().x))
+    nets.columns()
+    nets.check()
+    return dict(half=LOOP_CAP + 1.6, bottom=drop_y - 1.0, ibn_y=t["ibn"], sp_y=t["sp"],
+                ip=(t["ip"], ip_x), inn=(t["inn"], in_x))
 
 
 # ------------------------------------------------------------------------------
@@ -760,7 +908,7 @@ def draw_core():
     wire(core, 4, [(0, bottom), (0, pa["ibn_y"])])
     pin(core, 4, "ipa", -0.15, bottom, 0.15, bottom + 0.6)
     wire(core, 4, [(1.2, bottom), (1.2, loop["ibn_y"])])
-    via(core, 1.2, loop["ibn_y"], 1, 4)
+    via(core, 1.2, loop["ibn_y"], 2, 4)
     pin(core, 4, "ioc", 1.05, bottom, 1.35, bottom + 0.6)
     pin(core, 4, "vss", -VSS_X - 0.4, bottom, -VSS_X + 0.4, bottom + 0.8)
     pin(core, 4, "vdd", -VDD_X - 0.4, bottom, -VDD_X + 0.4, bottom + 0.8)
