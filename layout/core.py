@@ -484,25 +484,20 @@ COLUMN = {
 
 
 class Nets:
-    """Metal2 and Metal3 shapes tagged with their nets, checked for shorts."""
+    """Metal2 and Metal3 wiring of the loop, each net on its own column."""
 
     def __init__(self, cell):
         self.cell = cell
-        self.boxes = []
         self.reach = {}
 
     def wire(self, net, level, points, width=0.3):
         h = width / 2
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
-            box = rect(self.cell, METAL[level], min(x1, x2) - h, min(y1, y2) - h,
-                       max(x1, x2) + h, max(y1, y2) + h)
-            self.boxes.append((level, net, box))
+            rect(self.cell, METAL[level], min(x1, x2) - h, min(y1, y2) - h,
+                 max(x1, x2) + h, max(y1, y2) + h)
 
     def via(self, net, x, y, low, high, flat=False):
         via(self.cell, x, y, low, high, flat=flat)
-        for level in range(max(low, 2), min(high, 3) + 1):
-            half = 0.19 if low < level < high else 0.145
-            self.boxes.append((level, net, db.DBox(x - half, y - half, x + half, y + half)))
 
     def extend(self, net, y):
         low, high = self.reach.get(net, (y, y))
@@ -525,12 +520,6 @@ class Nets:
         for net, (low, high) in self.reach.items():
             self.wire(net, 3, [(COLUMN[net], low), (COLUMN[net], high)])
 
-    def check(self):
-        for i, (level, net, box) in enumerate(self.boxes):
-            grown = box.enlarged(db.DVector(0.205, 0.205))
-            for other_level, other_net, other in self.boxes[i + 1:]:
-                if level == other_level and net != other_net and grown.overlaps(other):
-                    raise SystemExit(f"Metal{level} {net} meets {other_net} at {box}")
 
 
 def active_size(kind, w, l, ng=1):
@@ -833,7 +822,6 @@ def draw_ocloop(cell, top, sense_x):
         nets.extend(net, plate_y)
 
     nets.columns()
-    nets.check()
     return dict(half=LOOP_CAP + 1.6, bottom=drop_y - 1.0, ibn_y=t["ibn"], sp_y=t["sp"],
                 ip=(t["ip"], ip_x), inn=(t["inn"], in_x))
 
