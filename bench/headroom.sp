@@ -13,7 +13,7 @@
 op
 let hr_min_mv = 1e6
 
-foreach dev xcore.xpa.xt1 xcore.xpa.xt2 xcore.xpa.xm1a xcore.xpa.xm1b xcore.xpa.xm2a xcore.xpa.xm2b xcore.xoc.xto xcore.xoc.xoa xcore.xoc.xob xcore.xoc.xmr xbias.xm2
+foreach dev xcore.xpa.xt1 xcore.xpa.xt2 xcore.xpa.xm1a xcore.xpa.xm1b xcore.xpa.xm2a xcore.xpa.xm2b xcore.xoc.xto xcore.xoc.xoa xcore.xoc.xob xcore.xoc.xlb xcore.xoc.xkb xcore.xoc.xss xcore.xoc.xmo xcore.xoc.xnf xcore.xoc.xnc xbias.xm2
   set vds = @n.xdut.{$dev}.nsg13_lv_nmos[vds]
   set vsat = @n.xdut.{$dev}.nsg13_lv_nmos[vdss]
   let m = 1000*(abs($vds) - abs($vsat))
@@ -23,7 +23,7 @@ foreach dev xcore.xpa.xt1 xcore.xpa.xt2 xcore.xpa.xm1a xcore.xpa.xm1b xcore.xpa.
   end
 end
 
-foreach dev xcore.xoc.xlb xcore.xoc.xpt xcore.xoc.xia xcore.xoc.xib xbias.xm3 xbias.xmpa xbias.xmoc
+foreach dev xcore.xoc.xfa xcore.xoc.xfb xcore.xoc.xca xcore.xoc.xcb xcore.xoc.xpn xcore.xoc.xpk xbias.xm3 xbias.xmpa xbias.xmoc
   set vds = @n.xdut.{$dev}.nsg13_lv_pmos[vds]
   set vsat = @n.xdut.{$dev}.nsg13_lv_pmos[vdss]
   let m = 1000*(abs($vds) - abs($vsat))

@@ -1,44 +1,89 @@
 *-------------------------------------------------------------------------------
 * ocloop.sp  Offset-cancellation loop, sense to injector
 *-------------------------------------------------------------------------------
-* vint rises when sp is above sn, and then sources less into ip.
+* vint rises when sp is above sn, and then sinks more from ip.
 
 .subckt ocloop sp sn ip in ibn vdd vss
 
-* reference diode, 20 uA from the bias
-xmd   ibn  ibn  vss  vss  sg13_lv_nmos  w=2u     l=1u    ng=1
+*-------------------------------------------------------------------------------
+* Injector reference
+*-------------------------------------------------------------------------------
+* degenerated diode, 20 uA from the bias
+xmd   ibn  ibn  dd   vss  sg13_lv_nmos  w=16u    l=2u    ng=4
+xrdd  dd   vss  vss       rppd          w=1u     l=25u
 
-* sense dividers
-* They keep the large sense pair off the post-amplifier's outputs (a pole
-* near 40 MHz with its gates) and bring its common mode down to half
-* of the outputs', which the sense pair needs below the PMOS loads.
+* gate filter for the fixed half
+* The bias PMOS couples the supply tone into ibn through its drain; the
+* fixed half would turn that into differential current, the driven half
+* sitting on its own capacitor.
+xrgf  ibn  gf   vss       rppd          w=0.5u   l=96u
+xcgf  gf   vss            cap_cmim      w=36u    l=36u
+
+*-------------------------------------------------------------------------------
+* OTA bias
+*-------------------------------------------------------------------------------
+* strong-inversion tap, about 50 nA
+xmo   pr   ibn  vss  vss  sg13_lv_nmos  w=0.15u  l=65u   ng=1
+
+* PMOS unit diode and its copies
+xpr   pr   pr   vdd  vdd  sg13_lv_pmos  w=2u     l=20u   ng=1
+xpn   nr   pr   vdd  vdd  sg13_lv_pmos  w=4u     l=20u   ng=2
+
+* NMOS reference, 0.1 uA
+* Long and narrow for a high output resistance: the tail works at several
+* times this diode's Vds.
+xnr   nr   nr   vss  vss  sg13_lv_nmos  w=0.5u   l=40u   ng=1
+
+* NMOS cascode gate
+* A replica of the mirror branch holds xlb at the Vds of xla, which removes
+* the systematic offset that the output's higher level would leave.
+xpk   nk   pr   vdd  vdd  sg13_lv_pmos  w=2u     l=20u   ng=1
+xkr   nk   nk   kr   vss  sg13_lv_nmos  w=2u     l=2u    ng=1
+xlr   kr   kr   vss  vss  sg13_lv_nmos  w=0.5u   l=40u   ng=1
+
+* PMOS cascode gate, one Vgs below the pair's source
+* The fold node then sits Vsg(xca) - Vgs(xsf) above the pair's source,
+* and both shift together with process and temperature.
+xsf   vdd  co   pcg  vss  sg13_lv_nmos  w=8u     l=4u    ng=2
+xss   pcg  nr   vss  vss  sg13_lv_nmos  w=0.5u   l=40u   ng=1
+
+*-------------------------------------------------------------------------------
+* Sense OTA, folded cascode
+*-------------------------------------------------------------------------------
+* series sense resistors, about 50 kohm
+* No DC current flows in them, so their mismatch leaves no offset.
 xrsp  sp   gp   vss       rppd          w=0.5u   l=96u
 xrsn  sn   gn   vss       rppd          w=0.5u   l=96u
-xrgp  gp   vss  vss       rppd          w=0.5u   l=96u
-xrgn  gn   vss  vss       rppd          w=0.5u   l=96u
 
-* integrator OTA
-* A sub-uA tail keeps Gm near 3 uS so that the integrating caps stay small.
-xto   co   ibn  vss  vss  sg13_lv_nmos  w=0.15u  l=10u   ng=1
-xoa   vdio gp   co   vss  sg13_lv_nmos  w=8u     l=4u    ng=1
-xob   vint gn   co   vss  sg13_lv_nmos  w=8u     l=4u    ng=1
-xla   vdio vdio vdd  vdd  sg13_lv_pmos  w=0.3u   l=20u   ng=1
-xlb   vint vdio vdd  vdd  sg13_lv_pmos  w=0.3u   l=20u   ng=1
+* tail and pair
+* 200 um2 a side for a 0.4 mV pair sigma.
+xto   co   nr   vss  vss  sg13_lv_nmos  w=1u     l=40u   ng=2
+xoa   fa   gp   co   vss  sg13_lv_nmos  w=20u    l=10u   ng=4
+xob   fb   gn   co   vss  sg13_lv_nmos  w=20u    l=10u   ng=4
 
-* integrating caps to vdd
-* Both injector gates ride on vdd, so the supply tone stays common mode.
-xci   vint vdd            cap_cmim      w=36u    l=36u
-xcr   vdio vdd            cap_cmim      w=36u    l=36u
+* fold sources
+* Long and narrow for a low gm/Id, which keeps their share of the offset small.
+xfa   fa   pr   vdd  vdd  sg13_lv_pmos  w=6u     l=20u   ng=3
+xfb   fb   pr   vdd  vdd  sg13_lv_pmos  w=6u     l=20u   ng=3
 
-* injector tail, 40 uA mirrored from its own vdd diode
-xmr   pd   ibn  vss  vss  sg13_lv_nmos  w=2u     l=1u    ng=1
-xpd   pd   pd   vdd  vdd  sg13_lv_pmos  w=16u    l=0.5u  ng=4
-xpt   ct   pd   vdd  vdd  sg13_lv_pmos  w=32u    l=0.5u  ng=8
+* PMOS cascodes
+xca   nd   pcg  fa   vdd  sg13_lv_pmos  w=0.5u   l=2u    ng=1
+xcb   vint pcg  fb   vdd  sg13_lv_pmos  w=0.5u   l=2u    ng=1
 
-* degenerated PMOS injector pair
-xrda  ct   da   vss       rppd          w=1u     l=8u
-xrdb  ct   db   vss       rppd          w=1u     l=8u
-xia   ip   vint da   vdd  sg13_lv_pmos  w=40u    l=0.5u  ng=8
-xib   in   vdio db   vdd  sg13_lv_pmos  w=40u    l=0.5u  ng=8
+* NMOS mirror, cascoded on the output side
+xla   nd   nd   vss  vss  sg13_lv_nmos  w=0.5u   l=40u   ng=1
+xlb   kb   nd   vss  vss  sg13_lv_nmos  w=0.5u   l=40u   ng=1
+xkb   vint nk   kb   vss  sg13_lv_nmos  w=2u     l=2u    ng=1
+
+* integrating capacitor
+xci   vint vss            cap_cmim      w=36u    l=36u
+
+*-------------------------------------------------------------------------------
+* Injectors, each a copy of the degenerated diode
+*-------------------------------------------------------------------------------
+xnf   in   gf   sf   vss  sg13_lv_nmos  w=16u    l=2u    ng=4
+xrsf  sf   vss  vss       rppd          w=1u     l=25u
+xnc   ip   vint sc   vss  sg13_lv_nmos  w=16u    l=2u    ng=4
+xrsc  sc   vss  vss       rppd          w=1u     l=25u
 
 .ends ocloop
