@@ -15,9 +15,9 @@ xmp   out  in   vdd  vdd  sg13_lv_pmos  w=24u   l=0.2u  ng=8
 xrf   out  fb   vss       rppd          w=0.5u  l=6.5u
 
 * bleed to vss
-* About 70 uA of bleed, less the 20 uA that the loop's injector sources,
-* flows through xrf and lifts the output some 0.15 V above the trip point,
-* so that the post-amplifier's tailed pair keeps headroom at slow_cold.
+* About 65 uA of bleed and the 20 uA that the loop's injector sinks flow
+* through xrf and lift the output some 0.3 V above the trip point. The
+* post-amplifier's first tail needs that lift at fast_hot and 1.08 V.
 xrb   in   vss  vss       rppd          w=0.5u  l=14u
 
 .ends tia
