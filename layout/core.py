@@ -242,7 +242,7 @@ def ptap_ring(cell, x1, y1, x2, y2, width=0.6):
 # cell mirrored about the core's axis. Returns the cell and its terminals.
 
 TIA_W = 13.4
-TIA_H = 13.0
+TIA_H = 14.0
 
 
 def draw_tia():
@@ -250,10 +250,10 @@ def draw_tia():
     ptap_ring(cell, 0, 0, TIA_W, TIA_H)
 
     # bleed and feedback resistors
-    # The 14 um bleed resistor is drawn as two 7 um halves in series, so the
-    # cell is no taller than the inverter; LVS merges them.
-    rb1 = Res(cell, 0.5, 7, 1.2, 2.0)
-    rb2 = Res(cell, 0.5, 7, 2.6, 2.0)
+    # The 20 um bleed resistor is drawn as two 10 um halves in series, so the
+    # cell stays close to the inverter's height; LVS merges them.
+    rb1 = Res(cell, 0.5, 10, 1.2, 2.0)
+    rb2 = Res(cell, 0.5, 10, 2.6, 2.0)
     rf  = Res(cell, 0.5, 6.5, 4.0, 2.5)
 
     # inverter
@@ -471,7 +471,9 @@ def draw_postamp(cell, y0):
 # Nets between the bands run on Metal3 columns in a channel each side of
 # the devices, fed by Metal2 stubs. Resistors stand in banks at the edges.
 
-LOOP_CAP = 36.0    # side of each cmim
+GF_CAP  = 36.0                 # side of xcgf
+INT_CAP = 51.0                 # side of xci
+CAP_X   = INT_CAP / 2 + 1.0    # cap centres, each side of the axis
 
 # Metal3 channel columns
 # x = 23.2 and 24.4 stay free for the via stacks onto the supply columns.
@@ -568,8 +570,9 @@ def draw_ocloop(cell, top, sense_x):
     """Offset loop below y = top, sensing op and on at x = -sense_x and sense_x.
 
     Returns its half width, bottom edge and port positions. The two caps
-    lie over the loop, mirrored about the axis, with their vss plates on
-    Metal5 and the top plates tapped from the channel columns.
+    lie over the loop, centred at mirror positions about the axis, with
+    their vss plates on Metal5 and the top plates tapped from the channel
+    columns.
     """
     y = top
     nets = Nets(cell)
@@ -579,11 +582,20 @@ def draw_ocloop(cell, top, sense_x):
              sc=y - 10.4, sf=y - 11.0, dd=y - 11.6)
 
     # injectors and their diode, D A B B A D
-    # xnc halves (A) inject at ip, xnf halves (B) at in, xmd halves (D) are the diode.
-    ptap_ring(cell, -18.0, y - 12.7, 18.0, y - 3.9)
+    # xnc halves (A) inject at ip, xnf halves (B) at in, xmd halves (D) are the
+    # diode. The single-finger D halves keep their drains on the inner side.
+    a_width, _ = active_size("nmos", 8, 1, 2)
+    d_width, _ = active_size("nmos", 4, 1, 1)
+    gap = 0.6
+    edge = gap / 2 + 2 * (a_width + gap) + d_width
+    ring = edge + 1.3
+    ptap_ring(cell, -ring, y - 12.7, ring, y - 3.9)
     role = (("ibn", "ibn", "dd"), ("vint", "ip", "sc"), ("gf", "inn", "sf"),
             ("gf", "inn", "sf"), ("vint", "ip", "sc"), ("ibn", "ibn", "dd"))
-    inj = [Mos(cell, "nmos", 8, 2, 2, -16.68 + 5.66 * i, y - 9.3) for i in range(6)]
+    inj = [Mos(cell, "nmos", 4, 1, 1, -edge, y - 9.3)]
+    for i in range(4):
+        inj.append(Mos(cell, "nmos", 8, 1, 2, -edge + d_width + gap + i * (a_width + gap), y - 9.3))
+    inj.append(Mos(cell, "nmos", 4, 1, 1, edge - d_width, y - 9.3, swap=True))
     for i, (m, (gate, drain, source)) in enumerate(zip(inj, role)):
         bar = m.gate("top")
         gx = bar.left + 0.15 if i < 3 else bar.right - 0.15
@@ -594,7 +606,7 @@ def draw_ocloop(cell, top, sense_x):
         nets.via(drain, dx, (m.bottom + m.top) / 2, 1, 3)
         nets.wire(drain, 3, [(dx, (m.bottom + m.top) / 2), (dx, t[drain])])
         nets.via(drain, dx, t[drain], 2, 3)
-        bar = m.source("bottom")
+        bar = m.source("bottom", x1=m.drains[0].left, x2=m.drains[0].right)
         nets.via(source, dx, bar.center().y, 1, 3)
         nets.wire(source, 3, [(dx, bar.center().y), (dx, t[source])])
         nets.via(source, dx, t[source], 2, 3)
@@ -609,8 +621,8 @@ def draw_ocloop(cell, top, sense_x):
     nets.tap("ibn", inj[0].gates[0].left + 0.15, t["ibn"])
 
     # ring to vss
-    nets.via("vss", -17.7, y - 7.3, 1, 2)
-    nets.ground(-17.7, y - 7.3)
+    nets.via("vss", -ring + 0.3, y - 7.3, 1, 2)
+    nets.ground(-ring + 0.3, y - 7.3)
 
     # PMOS unit pairs, mirrored about the axis
     # Sources face the axis and share one vdd spine, drains face the channels.
@@ -781,18 +793,22 @@ def draw_ocloop(cell, top, sense_x):
         nets.tap(gate, x, y - 4.0)
 
     # degeneration resistors, vss on the top heads
+    # Bodies stand 1 um apart and from the sense banks, which keeps their
+    # SalBlock edges clear of Sal.b.
     head = head_offset(1, 25)
-    for x, net in ((-30.4, "sc"), (-28.4, "dd"), (30.4, "sf")):
-        r = Res(cell, 1, 25, x - 0.5, y - 5.0 - head)
+    bank = {}
+    for x, w, net in ((-30.15, 2, "sc"), (-27.65, 1, "dd"), (30.15, 2, "sf")):
+        r = Res(cell, w, 25, x - w / 2, y - 5.0 - head)
         nets.via("vss", x, r.high.center().y, 1, 2)
         nets.via(net, x, r.low.center().y, 1, 3)
         nets.wire(net, 3, [(x, r.low.center().y), (x, t[net])])
         nets.via(net, x, t[net], 2, 3)
-    nets.wire("sc", 2, [(-30.4, t["sc"]), (inj[4].drains[0].center().x, t["sc"])])
-    nets.wire("dd", 2, [(-28.4, t["dd"]), (inj[5].drains[0].center().x, t["dd"])])
-    nets.wire("sf", 2, [(inj[2].drains[0].center().x, t["sf"]), (30.4, t["sf"])])
-    nets.ground(-30.4, y - 5.0)
-    nets.ground(30.4, y - 5.0)
+        bank[net] = x
+    nets.wire("sc", 2, [(bank["sc"], t["sc"]), (inj[4].drains[0].center().x, t["sc"])])
+    nets.wire("dd", 2, [(bank["dd"], t["dd"]), (inj[5].drains[0].center().x, t["dd"])])
+    nets.wire("sf", 2, [(inj[2].drains[0].center().x, t["sf"]), (bank["sf"], t["sf"])])
+    nets.ground(bank["sc"], y - 5.0)
+    nets.ground(bank["sf"], y - 5.0)
 
     # gate filter resistor, four segments below the left bank
     head = head_offset(0.5, 24)
@@ -807,22 +823,22 @@ def draw_ocloop(cell, top, sense_x):
         nets.tap(net, seg.cx, jog_y)
 
     # caps, gf left and vint right, bottom plates on vss
-    cap = pcell("cmim", w=f"{LOOP_CAP}u", l=f"{LOOP_CAP}u")
-    cap_y = y - 0.6 - LOOP_CAP
-    place(cell, cap, -LOOP_CAP - 1.0, cap_y)
-    place(cell, cap, LOOP_CAP + 1.0, cap_y, mirror=True)
-    for sign in (-1, 1):
-        for k in range(6):
+    # xci is the larger, so xcgf is centred on the mirror image of its centre.
+    middle = y - 0.6 - INT_CAP / 2
+    for sign, side, net in ((-1, GF_CAP, "gf"), (1, INT_CAP, "vint")):
+        cap = pcell("cmim", w=f"{side}u", l=f"{side}u")
+        cap_y = middle - side / 2
+        place(cell, cap, sign * (CAP_X + side / 2), cap_y, mirror=sign > 0)
+        for k in range(int((side - 4) / 6.4) + 1):
             via(cell, sign * VSS_X, cap_y + 2 + 6.4 * k, 4, 5, nx=2, ny=2)
-    plate_y = cap_y - 2.3
-    for net in ("gf", "vint"):
+        plate_y = cap_y - 2.3
         x = COLUMN[net]
         rect(cell, METAL[6], x - 0.82, plate_y - 0.82, x + 0.82, cap_y + 1.0)
         nets.via(net, x, plate_y, 3, 6)
         nets.extend(net, plate_y)
 
     nets.columns()
-    return dict(half=LOOP_CAP + 1.6, bottom=drop_y - 1.0, ibn_y=t["ibn"], sp_y=t["sp"],
+    return dict(half=CAP_X + INT_CAP / 2 + 0.6, bottom=drop_y - 1.0, ibn_y=t["ibn"], sp_y=t["sp"],
                 ip=(t["ip"], ip_x), inn=(t["inn"], in_x))
 
 
