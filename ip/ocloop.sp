@@ -9,7 +9,7 @@
 * Injector reference
 *-------------------------------------------------------------------------------
 * degenerated diode, 20 uA from the bias
-xmd   ibn  ibn  dd   vss  sg13_lv_nmos  w=16u    l=2u    ng=4
+xmd   ibn  ibn  dd   vss  sg13_lv_nmos  w=8u     l=1u    ng=2
 xrdd  dd   vss  vss       rppd          w=1u     l=25u
 
 * gate filter for the fixed half
@@ -74,17 +74,20 @@ xla   nd   nd   vss  vss  sg13_lv_nmos  w=0.5u   l=40u   ng=1  $ low gm/Id, smal
 xlb   kb   nd   vss  vss  sg13_lv_nmos  w=0.5u   l=40u   ng=1
 xkb   vint nk   kb   vss  sg13_lv_nmos  w=2u     l=2u    ng=1
 
-* integrating capacitor, about 2 pF
-xci   vint vss            cap_cmim      w=36u    l=36u
+* integrating capacitor, about 3.9 pF
+xci   vint vss            cap_cmim      w=51u    l=51u
 
 *-------------------------------------------------------------------------------
 * Injectors
 *-------------------------------------------------------------------------------
-* Both are copies of the degenerated diode. The rppd keeps gm/Id of the pair
-* near 4 at tt, so that its noise and any tone on Vgs stay small.
-xnf   in   gf   sf   vss  sg13_lv_nmos  w=16u    l=2u    ng=4
-xrsf  sf   vss  vss       rppd          w=1u     l=25u
-xnc   ip   vint sc   vss  sg13_lv_nmos  w=16u    l=2u    ng=4
-xrsc  sc   vss  vss       rppd          w=1u     l=25u
+* Both are copies of the degenerated diode at twice its current, so that
+* xnf alone covers 24 uA of negative offset at slow_cold. The rppd holds the
+* effective gm/Id near 4 at tt, which keeps their noise small. At L of 1 um
+* they need half the width, and so half the drain capacitance on the TIA
+* inputs, of copies at L of 2 um, which cost 15 MHz of bandwidth at slow_cold.
+xnf   in   gf   sf   vss  sg13_lv_nmos  w=16u    l=1u    ng=4
+xrsf  sf   vss  vss       rppd          w=2u     l=25u
+xnc   ip   vint sc   vss  sg13_lv_nmos  w=16u    l=1u    ng=4
+xrsc  sc   vss  vss       rppd          w=2u     l=25u
 
 .ends ocloop

@@ -15,9 +15,9 @@ xmp   out  in   vdd  vdd  sg13_lv_pmos  w=24u   l=0.2u  ng=8
 xrf   out  fb   vss       rppd          w=0.5u  l=6.5u
 
 * bleed to vss
-* About 65 uA of bleed and the 20 uA that the loop's injector sinks flow
-* through xrf and lift the output some 0.3 V above the trip point. The
-* post-amplifier's first tail needs that lift at fast_hot and 1.08 V.
-xrb   in   vss  vss       rppd          w=0.5u  l=14u
+* About 45 uA of bleed and the 40 uA that the loop's injector sinks flow
+* through xrf and lift the output 0.26 to 0.34 V above the trip point at
+* 1.08 V. The post-amplifier's first tail needs that lift at fast_hot.
+xrb   in   vss  vss       rppd          w=0.5u  l=20u
 
 .ends tia
