@@ -48,3 +48,18 @@ These notes come from the comparator bench and scratch runs made while the compa
 - Kickback through the 1.5 kohm source halved the input during integration. Half-width cross-coupled neutralising devices now cancel it.
 - A sizing search on nominal delay alone gave a latch that fired before the preamp had gain, with 10 to 50 mV of offset. Fix: the latch tail opens one gate later, and every sizing is checked on mismatch samples before it is accepted.
 - A mismatch run was voided when the +/-2 mV instance's own offset exceeded 2 mV and its tcq measure failed. Fix: tcq is measured only on edges where q toggled.
+
+## 15. Offset bench lost its search state after each transient
+The first in-place offset bench kept the bisection's bounds in vectors, which belong to the plot that was current when they were made, so every transient hid them and the search stopped with errors (offset bench, tt). Fix: the bounds and thresholds live in shell variables, which outlive the plots.
+
+## 16. Bandwidth read with the comparator in precharge only
+With its clock held low the comparator's input pair is off and loads the post-amplifier with about 15 fF, against 55 to 90 fF once it evaluates, so the ac bench could read a bandwidth some 50 MHz higher than the receiver has at slow_cold (fourth review reading). Fix: the ac bench runs with the clock held low and held high and keeps the worse figure.
+
+## 17. Drawing the core: design-rule and wiring slips
+These came from `signoff run signoff/core.toml` (DRC and LVS) while the core was drawn:
+- Metal2 rails shortened below their last via pad, a via pad taller than a 0.26 um gate bar, contacts of two tail rows 0.12 um apart, and two Metal3 via pads 0.05 um apart on the first stage's output track. Fix: rails only stretch, gate bars of 0.30 um, the second tail row 1.2 um above the first, stage-2 gate bars 0.9 um past the outer finger.
+- The TIA's vdd via stack put a Metal2 pad on the feedback resistor's wire and shorted tp and tn to vdd (LVS). Fix: the supply drop moved to the nwell tie.
+- pSD gaps of 0.6 um in the PMOS ABBA rows, and of 0.28 um across the axis between mirrored PMOS units. Fix: 0.36 um gaps so the implants merge, and a pSD bridge across the axis.
+- Metal1 below its minimum area on the contact stripes of the 0.15 and 0.3 um devices, and under a via stack that landed on a Metal2-only track. Fix: wider stripes, low via pads, and stacks that start at Metal2.
+- A via stack at the degeneration resistors' heads crossed both sense tracks and shorted gp, gn and ct (LVS). Fix: the resistors moved 1 um up.
+- The first drawn core gave 623 MHz of core bandwidth at slow_cold, with 3.5 fF between the first stage's outputs and 5.4 fF from ocp to the integrator node. Fix: a 1.0 um differential track pitch and the op/on trunks moved outward, 628 MHz (core configuration, slow_cold).
