@@ -1,21 +1,31 @@
 *-------------------------------------------------------------
-* comparator.sp  Comparator delay, 2 mV decisions, offset and power
+* comparator.sp  Comparator delay, decisions, kick, reset and offset
 *-------------------------------------------------------------
 
 .csparam vhalf={vdd/2}
+.param vstep=2m vrep=0 vpre=0 vtrial=0
 
 * supplies; the load inverter has its own, so power is the comparator's
 vdd     vdd     0       {vdd}
 vload   vddl    0       {vdd}
 
-* 30 clock cycles at 1 GHz, 40 ps edges, through 100 ohm
-* The clock then stays low, so the rest of the 425 ns ramp run costs little.
-vclk    clks    0       pulse(0 {vdd} 0.48n 40p 40p 460p 1n 30)
+* clock at 1 GHz, 40 ps edges, through 100 ohm
+vclk    clks    0       pulse(0 {vdd} 0.48n 40p 40p 460p 1n)
 rclk    clks    clk     100
 
-* +/-2 mV about 1.0 V, sign alternating each cycle, switched in precharge
-vinp    inps    0       pulse(0.999 1.001 0.1n 50p 50p 0.95n 2n)
-vinn    inns    0       pulse(1.001 0.999 0.1n 50p 50p 0.95n 2n)
+* input common mode of the post-amplifier outputs
+* Fitted to the receiver's op/on operating point at tt, slow_cold and
+* fast_hot (0.939, 0.906, 0.945 V) and at both supply ends, within 5 mV.
+bcm     cms     0       v={0.83*vdd - 0.030} - 0.0011*temper
+
+* differential input, 1.5 kohm a side
+* vrep = 0: +/-vstep alternating each cycle. vrep = 1: +vstep for six
+* cycles, then -vstep for six. The offset trials use vpre for one cycle,
+* then vtrial. Every change falls in the precharge half of the clock.
+vdif    dif     0       pwl(0 {vpre} 1.1n {vpre} 1.15n {vtrial})
+vpat    pat     0       pulse({-vstep} {vstep} 0.1n 50p 50p {0.95n + 5n*vrep} {2n + 10n*vrep})
+bdp     inps    cms     v={0.5*v(dif) + 0.5*v(pat)}
+bdn     cms     inns    v={0.5*v(dif) + 0.5*v(pat)}
 rinp    inps    inp     1.5k
 rinn    inns    inn     1.5k
 
@@ -23,66 +33,170 @@ xcmp    inp     inn     clk     q       vdd     0       comparator
 xinv    qb      q       vddl    0       sg13g2_inv_1
 cq      q       0       10f
 
-* offset ramp on a second comparator, in the same mismatch sample
-.include comparator_ramp.inc
-
 .control
-tran 10p 425n
+save v(clk) v(q) v(inp) v(inn) v(xcmp.dp) v(xcmp.dn) i(vdd)
 
-* clock to output, only where q made the expected transition, so that no
-* measure fails in a mismatch sample whose offset exceeds the 2 mV drive
+* figures kept across runs
+setplot const
 let tcq = 0
 let found = 0
-foreach edge 10.5 11.5 20.5 21.5
-  let before = ($edge - 0.05)*1e-9
-  let after = ($edge + 0.95)*1e-9
-  let start = ($edge - 0.2)*1e-9
+let kick = 0
+let carry = 0
+let errors = 0
+
+* ------------------------------------------------------------
+* alternating +/-2 mV, twelve cycles
+* ------------------------------------------------------------
+tran 5p 12.5n
+let cm = 0.5*(v(inp) + v(inn))
+let d_int = v(xcmp.dp) - v(xcmp.dn)
+
+* clock to output, only where q made the expected transition
+let k = 2
+while k lt 12
+  let edge = (k + 0.5)*1n
+  let before = edge - 0.05n
+  let after = edge + 0.95n
+  let start = edge - 0.2n
   meas tran q_before find v(q) at=$&before
   meas tran q_after find v(q) at=$&after
-  if q_before < vhalf & q_after > vhalf
+  let toggled = 0
+  if (q_before lt vhalf) and (q_after gt vhalf)
     meas tran t_edge trig v(clk) val=$&vhalf rise=1 td=$&start targ v(q) val=$&vhalf rise=1 td=$&start
-    let found = found + 1
-    if t_edge > tcq
-      let tcq = t_edge
-    end
+    let toggled = 1
   end
-  if q_before > vhalf & q_after < vhalf
+  if (q_before gt vhalf) and (q_after lt vhalf)
     meas tran t_edge trig v(clk) val=$&vhalf rise=1 td=$&start targ v(q) val=$&vhalf fall=1 td=$&start
-    let found = found + 1
-    if t_edge > tcq
-      let tcq = t_edge
+    let toggled = 1
+  end
+  if toggled
+    let const.found = const.found + 1
+    if t_edge gt const.tcq
+      let const.tcq = t_edge
+    end
+
+    * common-mode kick at the pins from the edge until q has switched
+    let t_ref = edge - 0.02n
+    let t_end = edge + t_edge
+    meas tran cm_ref find cm at=$&t_ref
+    let cm_dev = abs(cm - cm_ref)
+    meas tran cm_kick max cm_dev from=$&edge to=$&t_end
+    if cm_kick gt const.kick
+      let const.kick = cm_kick
     end
   end
-end
-let tcq_ps = tcq*1e12
-if found = 4
-  echo "tcq_ps = $&tcq_ps"
-end
 
-* supply power over 20 whole cycles
-meas tran idd_avg avg i(vdd) from=10n to=30n
-let comp_power_uw = -idd_avg*2*vhalf*1e6
-echo "comp_power_uw = $&comp_power_uw"
-
-* decision of the edge at k+0.5 ns, read 0.95 ns later; q is high for even k
-let errors = 0
-let k = 2
-while k < 29
-  let sample = (k + 1.45)*1e-9
-  meas tran q_cycle find v(q) at=$&sample
-  let even = (k/2 = floor(k/2))
-  if even
-    if q_cycle < vhalf
-      let errors = errors + 1
-    end
-  else
-    if q_cycle > vhalf
-      let errors = errors + 1
-    end
+  * integrator differential left at this edge from the last decision
+  meas tran d_left find d_int at=$&edge
+  if abs(d_left) gt const.carry
+    let const.carry = abs(d_left)
   end
   let k = k + 1
 end
-echo "resolve_errors = $&errors"
+let tcq_ps = const.tcq*1e12
+if const.found eq 10
+  echo "tcq_ps = $&tcq_ps"
+end
+let kick_mv = const.kick*1000
+echo "kick_mv = $&kick_mv"
+
+* supply power over ten whole cycles
+meas tran idd_avg avg i(vdd) from=2n to=12n
+let comp_power_uw = -idd_avg*2*vhalf*1e6
+echo "comp_power_uw = $&comp_power_uw"
+
+* decision of the edge at k+0.5 ns, read 0.95 ns later; high for even k
+let k = 1
+while k lt 12
+  let sample = (k + 1.45)*1n
+  meas tran q_cycle find v(q) at=$&sample
+  let even = (k/2 eq floor(k/2))
+  if even and (q_cycle lt vhalf)
+    let const.errors = const.errors + 1
+  end
+  if not(even) and (q_cycle gt vhalf)
+    let const.errors = const.errors + 1
+  end
+  let k = k + 1
+end
+
+* ------------------------------------------------------------
+* repeated pattern: six cycles of +2 mV, then six of -2 mV
+* ------------------------------------------------------------
+alterparam vrep = 1
+reset
+tran 5p 12.5n
+let d_int = v(xcmp.dp) - v(xcmp.dn)
+let k = 1
+while k lt 12
+  let edge = (k + 0.5)*1n
+  meas tran d_left find d_int at=$&edge
+  if abs(d_left) gt const.carry
+    let const.carry = abs(d_left)
+  end
+  let sample = (k + 1.45)*1n
+  meas tran q_cycle find v(q) at=$&sample
+  if (k lt 6) and (q_cycle lt vhalf)
+    let const.errors = const.errors + 1
+  end
+  if (k gt 5) and (q_cycle gt vhalf)
+    let const.errors = const.errors + 1
+  end
+  let k = k + 1
+end
+let resolve_errors = const.errors
+echo "resolve_errors = $&resolve_errors"
+let carry_mv = const.carry*1000
+echo "carry_mv = $&carry_mv"
+
+* ------------------------------------------------------------
+* offset by bisection
+* ------------------------------------------------------------
+* Each trial runs two cycles: a 20 mV decision of the opposite sign at
+* 0.5 ns, then the trial input at 1.5 ns, read just before the third
+* edge. The upward threshold is found after a low decision, the downward
+* one after a high decision; the offset is their midpoint at the sources.
+alterparam vstep = 0
+alterparam vrep = 0
+setplot const
+let vth_up = 0
+let vth_down = 0
+let side = 0
+let lower = 0
+let upper = 0
+let pre = 0
+let mid = 0
+let n = 0
+while const.side lt 2
+  let const.lower = -0.02
+  let const.upper = 0.02
+  let const.pre = 0.02 - 0.04*(const.side eq 0)
+  let const.n = 0
+  while const.n lt 10
+    let const.mid = 0.5*(const.lower + const.upper)
+    alterparam vpre = $&const.pre
+    alterparam vtrial = $&const.mid
+    reset
+    tran 5p 2.47n
+    meas tran q_trial find v(q) at=2.45n
+    if q_trial gt vhalf
+      let const.upper = const.mid
+    else
+      let const.lower = const.mid
+    end
+    let const.n = const.n + 1
+  end
+  if const.side eq 0
+    let const.vth_up = 0.5*(const.lower + const.upper)
+  else
+    let const.vth_down = 0.5*(const.lower + const.upper)
+  end
+  let const.side = const.side + 1
+end
+let vos_mv = 500*(const.vth_up + const.vth_down)
+let hyst_mv = 1000*(const.vth_up - const.vth_down)
+echo "vos_mv = $&vos_mv"
+echo "hyst_mv = $&hyst_mv"
 
 * quit here, or ngspice prints every .meas a second time on leaving
 quit
