@@ -12,6 +12,9 @@ xb2p  ck    ckb   vdd   vdd   sg13_lv_pmos  w=4.3u   l=0.13u  ng=2
 * up its differential before the latch starts to regenerate.
 xb3n  ckd   ck    vss   vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  $ sized for delay, not speed
 xb3p  ckd   ck    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
+* ckk is weak on purpose: its edge must land with the fall of p.
+xb4n  ckk   ckb   vss   vss   sg13_lv_nmos  w=0.7u   l=0.13u  ng=1
+xb4p  ckk   ckb   vdd   vdd   sg13_lv_pmos  w=1.4u   l=0.13u  ng=1
 
 * integrator input pair
 xm1   dp    inp   p     vss   sg13_lv_nmos  w=16u    l=0.5u   ng=4  $ 8 um2 each, 1.9 mV pair sigma
@@ -26,6 +29,7 @@ xk2   dp    inn   dp    vss   sg13_lv_nmos  w=8u     l=0.5u   ng=2
 * integrator reset
 xr1   dp    ck    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1  $ dp within 30 mV of vdd by the next edge
 xr2   dn    ck    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
+xeq   dp    ck    dn    vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1  $ clears the last decision at slow_cold
 
 * charge-limited tail
 * The pair discharges dp and dn into ct, which starts each evaluation at 0 V.
@@ -34,6 +38,17 @@ xr2   dn    ck    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
 xsw   p     ck    ct    vss   sg13_lv_nmos  w=3u     l=0.13u  ng=2  $ tail switch
 xct   vdd   ct    vdd   vdd   sg13_lv_pmos  w=8.4u   l=1u     ng=2  $ about 90 fF while ct is below 0.7 V
 xcr   ct    ckb   vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1  $ empties ct in precharge
+
+* common-mode kick compensation
+* When p falls, the pair draws its channel charge from inp and inn. Each pin
+* gets it back from a gate capacitor whose channel ckk empties at the same
+* time. The ckb capacitors on p, dp and dn cancel the feedthrough of the
+* rising clock through xsw and the resets, which kicked the pins upwards.
+xc1   ckk   inp   ckk   vss   sg13_lv_nmos  w=3u     l=0.5u   ng=1  $ 3/16 of the pair's gate area
+xc2   ckk   inn   ckk   vss   sg13_lv_nmos  w=3u     l=0.5u   ng=1
+xfp   p     ckb   p     vss   sg13_lv_nmos  w=2u     l=0.13u  ng=1
+xfd1  dp    ckb   dp    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+xfd2  dn    ckb   dn    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 
 * latch tail
 xlt   lt    ckd   vdd   vdd   sg13_lv_pmos  w=10u    l=0.13u  ng=2  $ lt stays within 0.1 V of vdd
