@@ -5,7 +5,7 @@
 .csparam vhalf={vdd/2}
 .param vstep=2m vrep=0 vpre=0 vtrial=0
 
-* supplies; the load inverter has its own, so power is the comparator's
+* supplies, the load inverter on its own so that power is the comparator's
 vdd     vdd     0       {vdd}
 vload   vddl    0       {vdd}
 
@@ -15,7 +15,7 @@ rclk    clks    clk     100
 
 * input common mode of the post-amplifier outputs
 * Fitted to the receiver's op/on operating point at tt, slow_cold and
-* fast_hot (0.939, 0.906, 0.945 V) and at both supply ends, within 5 mV.
+* fast_hot (0.939, 0.906, 0.945 V) and at both supply ends, within 6 mV.
 bcm     cms     0       v={0.83*vdd - 0.030} - 0.0011*temper
 
 * differential input, 1.5 kohm a side
