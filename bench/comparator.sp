@@ -1,9 +1,9 @@
-*-------------------------------------------------------------
-* comparator.sp  Comparator delay, decisions, kick, reset and offset
-*-------------------------------------------------------------
+*-------------------------------------------------------------------------------
+* comparator.sp  Comparator delay, decisions, kick and reset
+*-------------------------------------------------------------------------------
 
 .csparam vhalf={vdd/2}
-.param vstep=2m vrep=0 vpre=0 vtrial=0
+.param vstep=2m vrep=0
 
 * supplies, the load inverter on its own so that power is the comparator's
 vdd     vdd     0       {vdd}
@@ -20,12 +20,11 @@ bcm     cms     0       v={0.83*vdd - 0.030} - 0.0011*temper
 
 * differential input, 1.5 kohm a side
 * vrep = 0: +/-vstep alternating each cycle. vrep = 1: +vstep for six
-* cycles, then -vstep for six. The offset trials use vpre for one cycle,
-* then vtrial. Every change falls in the precharge half of the clock.
-vdif    dif     0       pwl(0 {vpre} 1.1n {vpre} 1.15n {vtrial})
+* cycles, then -vstep for six. Every change falls in the precharge half
+* of the clock.
 vpat    pat     0       pulse({-vstep} {vstep} 0.1n 50p 50p {0.95n + 5n*vrep} {2n + 10n*vrep})
-bdp     inps    cms     v={0.5*v(dif) + 0.5*v(pat)}
-bdn     cms     inns    v={0.5*v(dif) + 0.5*v(pat)}
+bdp     inps    cms     v={0.5*v(pat)}
+bdn     cms     inns    v={0.5*v(pat)}
 rinp    inps    inp     1.5k
 rinn    inns    inn     1.5k
 
@@ -148,55 +147,6 @@ let resolve_errors = const.errors
 echo "resolve_errors = $&resolve_errors"
 let carry_mv = const.carry*1000
 echo "carry_mv = $&carry_mv"
-
-* ------------------------------------------------------------
-* offset by bisection
-* ------------------------------------------------------------
-* Each trial runs two cycles: a 20 mV decision of the opposite sign at
-* 0.5 ns, then the trial input at 1.5 ns, read just before the third
-* edge. The upward threshold is found after a low decision, the downward
-* one after a high decision; the offset is their midpoint at the sources.
-alterparam vstep = 0
-alterparam vrep = 0
-setplot const
-let vth_up = 0
-let vth_down = 0
-let side = 0
-let lower = 0
-let upper = 0
-let pre = 0
-let mid = 0
-let n = 0
-while const.side lt 2
-  let const.lower = -0.02
-  let const.upper = 0.02
-  let const.pre = 0.02 - 0.04*(const.side eq 0)
-  let const.n = 0
-  while const.n lt 10
-    let const.mid = 0.5*(const.lower + const.upper)
-    alterparam vpre = $&const.pre
-    alterparam vtrial = $&const.mid
-    reset
-    tran 5p 2.47n
-    meas tran q_trial find v(q) at=2.45n
-    if q_trial gt vhalf
-      let const.upper = const.mid
-    else
-      let const.lower = const.mid
-    end
-    let const.n = const.n + 1
-  end
-  if const.side eq 0
-    let const.vth_up = 0.5*(const.lower + const.upper)
-  else
-    let const.vth_down = 0.5*(const.lower + const.upper)
-  end
-  let const.side = const.side + 1
-end
-let vos_mv = 500*(const.vth_up + const.vth_down)
-let hyst_mv = 1000*(const.vth_up - const.vth_down)
-echo "vos_mv = $&vos_mv"
-echo "hyst_mv = $&hyst_mv"
 
 * quit here, or ngspice prints every .meas a second time on leaving
 quit

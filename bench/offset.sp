@@ -74,6 +74,8 @@ else
   let vos_comp_mv = vres_mv + $zt_ohm*step_ua*1e-3
   let vos_comp_abs_mv = abs(vos_comp_mv)
   echo "vres_mv = $&vres_mv"
+  let hyst_ua = thr_rise_ua - thr_fall_ua
+  echo "hyst_ua = $&hyst_ua"
   echo "ios_loop_ua = $&ios_loop_ua"
   echo "ios_signed_ua = $&ios_signed_ua"
   echo "ios_ua = $&ios_ua"

@@ -1,6 +1,6 @@
-*-------------------------------------------------------------
+*-------------------------------------------------------------------------------
 * comparator.sp  Integrating double-tail comparator with NAND SR latch
-*-------------------------------------------------------------
+*-------------------------------------------------------------------------------
 .subckt comparator inp inn clk q vdd vss
 
 * clock buffer
