@@ -2,7 +2,7 @@
 * offset.sp  Residual input offset of the whole receiver, in place
 *-------------------------------------------------------------------------------
 * The receiver sits settled at the 5 uA mean with its clock running. A short
-* differential current step decides one bit after two strong bits of the
+* differential current step decides one bit after a strong bit of the
 * opposite sign, and bisection finds the step at which dout changes. The
 * step is fast against the loop's high-pass, so the threshold is the offset
 * at the comparator's own input, comparator included, referred to the input.
@@ -13,9 +13,9 @@
 .param imean_ua=5 ipre_ua=-2 itry_ua=0
 
 * trial step
-* Strong bits reach the comparator for the edges at 1 and 2 ns, the trial
-* for the edges at 3 and 4 ns; dout is read after the one at 4 ns.
-vstep step  0     pwl(0 0 0.3n 0 0.4n {ipre_ua} 2.3n {ipre_ua} 2.4n {itry_ua})
+* The strong bit reaches the comparator for the edge at 1 ns, the trial
+* for the edges at 2 and 3 ns; dout is read after the one at 3 ns.
+vstep step  0     pwl(0 0 0.3n 0 0.4n {ipre_ua} 1.3n {ipre_ua} 1.4n {itry_ua})
 gstp  vpdp  inp   step  0     0.5u
 gstn  inn   vpdn  step  0     0.5u
 
@@ -32,18 +32,18 @@ set zt_ohm = "$&zt"
 
 * thresholds from below (after 0s) and from above (after 1s)
 * Loop state lives in shell variables, because every tran opens a new plot.
-set range = 2
-foreach pre -2 2
+set range = 1.5
+foreach pre -1.5 1.5
   alterparam ipre_ua = $pre
   set lo = -$range
   set hi = $range
-  foreach trial 1 2 3 4 5 6 7
+  foreach trial 1 2 3 4 5 6
     let mid = ($lo + $hi)/2
     set mid = "$&mid"
     alterparam itry_ua = $mid
     reset
-    tran 10p 5n
-    meas tran dout_end find v(dout) at=4.9n
+    tran 10p 4n
+    meas tran dout_end find v(dout) at=3.9n
     if dout_end > $vhalf
       set hi = $mid
     else
@@ -62,9 +62,9 @@ end
 let thr_rise_ua = $thr_rise
 let thr_fall_ua = $thr_fall
 print thr_rise_ua thr_fall_ua
-let beyond = (abs(thr_rise_ua) + 0.01 gt $range) + (abs(thr_fall_ua) + 0.01 gt $range)
+let beyond = (abs(thr_rise_ua) + 0.03 gt $range) + (abs(thr_fall_ua) + 0.03 gt $range)
 if beyond > 0
-  echo "offset beyond the +/-2 uA search range"
+  echo "offset beyond the +/-1.5 uA search range"
 else
   let step_ua = (thr_rise_ua + thr_fall_ua)/2
   let vres_mv = $vres_mv
