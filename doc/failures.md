@@ -63,3 +63,13 @@ These came from `signoff run signoff/core.toml` (DRC and LVS) while the core was
 - Metal1 below its minimum area on the contact stripes of the 0.15 and 0.3 um devices, and under a via stack that landed on a Metal2-only track. Fix: wider stripes, low via pads, and stacks that start at Metal2.
 - A via stack at the degeneration resistors' heads crossed both sense tracks and shorted gp, gn and ct (LVS). Fix: the resistors moved 1 um up.
 - The first drawn core gave 623 MHz of core bandwidth at slow_cold, with 3.5 fF between the first stage's outputs and 5.4 fF from ocp to the integrator node. Fix: a 1.0 um differential track pitch and the op/on trunks moved outward, 628 MHz (core configuration, slow_cold).
+
+## 18. Comparator: kick, delay and offset after three attempts each
+Figures come from the comparator bench (schematic, 1.5 kohm sources at the receiver's own common mode) unless a run is named. The committed comparator returns the charge that the input pair draws at the clock edge through small gate capacitors on each pin, cancels the clock feedthrough onto p, dp and dn with capacitors on the clock's complement, and equalises dp and dn in precharge. The common-mode kick fell from 167 to 44.5 mV at tt (55.9 mV at fast_hot), and the carried-over differential from 0.25 to 0.08 mV (0.14 mV at slow_cold). Clock to output with 2 mV stays at 475 ps at tt and 603 ps at slow_cold, and the kick stays above its 30 mV row. Attempts on the delay:
+- A shorter, wider latch PMOS (0.13 um) with an earlier latch clock and a 16 um2 pair reached 350 ps at tt, but the offset grew to a sigma of 6.5 mV (worst -14.6 mV over 20 samples), because the latch committed before the integrator had gain.
+- StrongARM and plain-tail double-tail variants, some stopping the tail after the decision, decided in 260 to 470 ps with 250 to 520 mV of kick, and some decisions went wrong from differential kickback.
+- A steady-tail integrator that resets itself after the decision gave 385 to 560 ps and 45 to 185 mV of kick, and kept about 100 fF a side of gate capacitance on the post-amplifier, some 300 MHz of bandwidth.
+
+Attempts on the offset, whose sigma stays near 3 mV: a pair doubled to 16 um2 raised the latch devices' share (sensitivity 0.26 to 0.37), larger or longer hold devices stopped the latch resolving in the cycle or changed nothing, and a shorter pair channel gave wrong decisions at +/-2 mV. The integrator's gain is only about 4 when the latch commits, so the hold devices add about 2.3 mV against the pair's 1.9 mV. Attempts on the kick: the committed compensation (about 70 to 75 % of the pair's 10 to 20 fC), a bleeder on the tail node (no change), and a steady tail (45 mV at a third of the speed). Meeting all three rows needs a comparator with more gain ahead of its latch, such as a resistively loaded preamplifier, which costs delay, power and bandwidth. The rows stay open with these figures.
+- Further slips met on the way: the compensation drive arrived 60 ps late when taken from ck through two inverters, and a strong driver from ckb kicked the pins up 70 mV, so a weak 0.7 um driver from ckb is used; a steady tail feeding a StrongARM second stage starved the latch, and a charge-limited StrongARM stopped its outputs near 0.9 V; adding instances reshuffles the mismatch draws, so comparator variants were compared by gate-shift sensitivities and not sample by sample.
+- The carried-over differential of 0.054 mV at fast_hot was judged as missing a unit prefix; the bench's `as_printed` names it.
