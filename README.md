@@ -29,37 +29,43 @@ The core (both TIAs, the post-amplifier and the offset loop) is drawn by `layout
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/yerdo.toml` in the CI run of commit 3da0084 (`.ci/run` on a clean clone, 2026-12-20), on the schematic with estimated wire loads (the core is not drawn yet). The specification holds the binding rows on the extracted core, so none of these figures is signed off. Each figure is the worst over the three corners (tt; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 105 C) and, where a row has samples, over 20 fixed-seed mismatch samples at each corner.
+The figures below come from `signoff run signoff/yerdo.toml` on commit 9981aa8 (2026-12-21), with the core simulated from its extracted layout (capacitance only) and the comparator and bias from their schematics. Each figure is the worst over the three corners (tt; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 105 C) and, where a row has samples, over 20 fixed-seed mismatch samples at each corner. The binding rows of the specification are these.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Transimpedance at 10 MHz | >= 80 dBohm | 83.1 dBohm | slow_cold | met |
-| Bandwidth, -3 dB | >= 600 MHz | 680 MHz | slow_cold | met |
-| Input noise over 1 GHz (.noise, comparator in precharge) | <= 0.6 uA rms | 0.194 uA | fast_hot | met |
-| Supply tone 50 mVpp at 100 MHz, referred to the input, dark and at the 5 uA mean | <= 1 uApp | 0.33 uApp | slow_cold, sample 4 | met |
-| Residual offset after the loop, comparator included | <= 0.5 uA | 0.91 uA | fast_hot, sample 9 | missed, pending |
-| Bit errors, 127 bits PRBS7 at 10 uApp with the tone | 0 | 0 | every corner | met |
-| Bit errors at 10 uApp, typical corner (function_tt) | 0 | 0 | tt | met |
-| Supply power while receiving | <= 10 mW at tt | 2.03 mW | tt | met |
-| TIA loop phase margin | >= 45 deg | 68 deg | tt | met |
-| Offset loop phase margin | >= 45 deg | 90 deg | fast_hot | met |
-| Offset loop high-pass corner | <= 1 MHz | 675 kHz | fast_hot | met |
-| Bias settling after a 10 ns and a 100 us supply ramp | <= 5 us | 0.49 us | slow_cold, 10 ns ramp | met |
-| Model eye against the transistor eye | <= 15 % | none | | not built, pending |
-| Stretch: bandwidth | >= 800 MHz | 680 MHz | slow_cold | missed (stretch) |
-| Stretch: bit errors at 5 uApp | 0 | 0 | every corner | met (stretch) |
+| Row | Condition | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|---|
+| Transimpedance | 10 MHz, input current to comparator input, worse clock state | >= 80 | 83.1 | dBohm | slow_cold | met |
+| Bandwidth, -3 dB | detector model, worse clock state | >= 600 | 666 | MHz | slow_cold | met |
+| Input noise | .noise to 1 GHz over mid-band Zt, comparator in precharge | <= 0.6 | 0.184 | uA rms | fast_hot | met |
+| Supply tone | 50 mVpp at 100 MHz, referred to the input, dark and at the 5 uA mean | <= 1 | 0.25 | uApp | slow_cold, sample 13 | met |
+| Residual offset | after the loop, comparator included, in place | <= 0.5 | 0.40 | uA | fast_hot, sample 15 | met |
+| Bit errors | 127 bits PRBS7 at 10 uApp with the tone, every corner | 0 | 0 | errors | every corner | met |
+| Bit errors, typical (function_tt) | as above, tt | 0 | 0 | errors | tt | met |
+| Supply power | receiving PRBS7, tt | <= 10 | 2.04 | mW | tt | met |
+| TIA loop phase margin | each TIA, Tian's method at its fb port | >= 45 | 65.8 | deg | slow_cold | met |
+| Offset loop phase margin | broken at ocp and ocn | >= 45 | 59.3 | deg | fast_hot | met |
+| Offset loop high-pass corner | from the ac bench | <= 1000 | 217 | kHz | fast_hot | met |
+| Bias settling | after a 10 ns and a 100 us supply ramp | <= 5 | 0.49 | us | slow_cold, 10 ns ramp | met |
+| Model eye against the transistor eye | tt | <= 15 | none | % | | not built, pending |
+| Stretch: bandwidth | as above | >= 800 | 666 | MHz | slow_cold | missed (stretch) |
+| Stretch: bit errors at 5 uApp | as above | 0 | 0 | errors | every corner | met (stretch) |
 
 The project adds rows of its own for the plan's budgets, measured in the same run.
 
-| Project row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Vds - Vdsat of every tail, pair and mirror output, at 1.08 V and 1.32 V | >= 0 mV | -119 mV | fast_hot at 1.08 V | missed, pending |
-| Comparator clock to output, 2 mV overdrive | <= 400 ps | 600 ps | slow_cold | missed, pending |
-| Comparator clock to output at tt | <= 250 ps | 484 ps | tt | missed, pending |
-| Comparator decisions at +/-2 mV | 0 errors | 0 | every corner | met |
-| Comparator offset, in the offset bench | <= 5 mV | 12.4 mV | fast_hot, sample 9 | missed, pending |
+| Project row | Condition | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|---|
+| Headroom | least Vds - Vdsat of every tail, pair, cascode and mirror output, 1.08 V and 1.32 V | >= 0 | 32 | mV | fast_hot at 1.08 V | met |
+| Offset loop gain | read at 1 Hz, 1.08 V and 1.32 V | >= 200 | 7608 | | fast_hot at 1.08 V | met |
+| Residual offset at low supply | ff, 105 C, 1.08 V, 20 samples | <= 0.5 | 0.375 | uA | sample 20 | met |
+| Comparator offset | in place, midpoint of both directions | <= 5 | 5.80 | mV | fast_hot, sample 15 | missed, pending |
+| Comparator clock to output | 2 mV overdrive, 1.5 kohm sources | <= 400 | 603 | ps | slow_cold | missed, pending |
+| Comparator clock to output, typical | as above, tt | <= 250 | 475 | ps | tt | missed, pending |
+| Comparator decisions | +/-2 mV | 0 | 0 | errors | every corner | met |
+| Comparator common-mode kick | from the clock edge until q switches | <= 30 | 55.9 | mV | fast_hot | missed, pending |
+| Comparator carry-over | dp - dn at the next edge, repeated and alternating 2 mV | <= 2 | 0.14 | mV | slow_cold | met |
 
-The eye at the comparator input is 165 mV at 10 uApp at tt, with the clock placed 984 ps into the bit by the bench's first pass (`signoff sim signoff/yerdo.toml prbs --corner tt`, the command of `make sim`, 2026-12-20, schematic).
+The drawn core has its own configuration, `signoff/core.toml`, which passed in the same round (`signoff run signoff/core.toml` on commit 9981aa8: SIGNOFF PASS, DRC clean, LVS match, 12681 um2). Its row, the core's bandwidth with a comparator load and bench bias currents, gave 647 MHz at slow_cold on the extracted core (901 MHz at tt, 883 MHz at fast_hot).
+
+The eye at the comparator input is 121 mV at 10 uApp at tt (100 mV at slow_cold, 107 mV at fast_hot), in the same run. It is read over the comparator's aperture, the window from 20 to 120 ps after the clock's mid-swing crossing, in which the integrator discharges and the kick lands, as the worst value of each bit within the window. The clock phase that the PRBS bench prints is where that window is placed. A first pass finds the zero crossings of op - on, takes the middle of the bit between them as the eye's centre, and moves the clock edge 70 ps earlier so that the aperture's middle sits on it, as the link's clock recovery would. The window is set from the integrator's discharge time and has not been measured as a sensitivity function. At the crossing of ss MOS, 1.08 V and 105 C the comparator stops deciding in its own bench (`doc/crossings.md`).
 
 ## 3. Sign-off
 
