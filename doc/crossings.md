@@ -39,8 +39,8 @@ The core's analog rows hold at every crossing. The least margins are the transim
 
 ## 3. Misses
 
-The comparator stops deciding at ss_hot_low. In its own bench, whose input common mode follows a fit of the receiver's op/on level (0.75 V there), q stays high and all 12 decisions of the +/-2 mV pattern are wrong, so no clock-to-output time or kick is measured. The comparator's delay and kick rows are already open at the signed-off corners, and at ss_cold_high the delay of 409 ps also exceeds the 400 ps row. The whole receiver's PRBS run at ss_hot_low is given in section 4. The comparator is not mended in this round, and the case is listed in the pending list as `crossing_comparator_ss_hot_low`.
+The comparator stops deciding at ss_hot_low. In its own bench, whose input common mode follows a fit of the receiver's op/on level (0.75 V there), q stays high and all 12 decisions of the +/-2 mV pattern are wrong, so no clock-to-output time or kick is measured. The comparator's delay and kick rows are already open at the signed-off corners, and at ss_cold_high the delay of 409 ps also exceeds the 400 ps row. The whole receiver's PRBS run at ss_hot_low is given in section 4. The comparator's common-mode range is not widened in this round, and the case is listed in the pending list as `crossing_comparator_ss_hot_low`.
 
 ## 4. Receiver at ss_hot_low
 
-RESULT_SS_HOT_LOW
+The whole receiver decides at ss_hot_low. The PRBS bench there (`signoff sim crossings/crossings.toml prbs --corner ss_hot_low --at ipp_ua=10`, commit 9981aa8) gives 0 errors over 127 bits at 10 uApp with the supply tone, an eye of 111 mV over the aperture and 1.45 mW. The receiver's op/on common mode there is 0.808 V, while the comparator bench's fit puts its inputs at 0.75 V. The comparator therefore keeps its decisions at its real input level but has less than 60 mV of common-mode margin at this crossing, which is the case listed.
