@@ -158,7 +158,7 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - CI time.
      - Faults aimed at short checks (bias start-up, LVS of the core); transient steps of 10 ps.
      - CPU time of each bench in the CI run.
-     - Open: the receiver's run took 28 minutes on 8 cores (commit 9981aa8), so CI as a whole is near or over its 30-minute aim.
+     - Closed, with little margin: the clean-clone CI run of commit 1af06fb took 29 minutes on 8 cores, of which the offset bench used about half the CPU time and the supply bench a third.
    * - S1
      - Once the core is drawn, ``ac``, ``noise`` and ``prbs`` could still run on the schematic, whose wire loads are gone, and pass a bandwidth that the extracted core misses (630 MHz becoming about 595 MHz with 40 fF more at PA1's output).
      - Would pass a missed row.
