@@ -21,7 +21,7 @@ xcgf  gf   vss            cap_cmim      w=36u    l=36u
 *-------------------------------------------------------------------------------
 * OTA bias
 *-------------------------------------------------------------------------------
-* reference tap, about 40 nA
+* reference tap, about 45 nA
 xmo   pr   ibn  vss  vss  sg13_lv_nmos  w=0.15u  l=65u   ng=1
 
 * PMOS unit and copies
@@ -56,7 +56,7 @@ xss   pcg  nr   vss  vss  sg13_lv_nmos  w=0.5u   l=40u   ng=1
 xrsp  sp   gp   vss       rppd          w=0.5u   l=96u
 xrsn  sn   gn   vss       rppd          w=0.5u   l=96u
 
-* tail and pair, 0.16 uA
+* tail and pair, 0.19 uA
 xto   co   nr   vss  vss  sg13_lv_nmos  w=1u     l=40u   ng=2  $ twice xnr
 xoa   fa   gp   co   vss  sg13_lv_nmos  w=20u    l=10u   ng=4  $ 200 um2 for 0.4 mV sigma
 xob   fb   gn   co   vss  sg13_lv_nmos  w=20u    l=10u   ng=4
