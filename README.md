@@ -21,8 +21,8 @@ The core (both TIAs, the post-amplifier and the offset loop) is drawn by `layout
 |---|---|---|
 | `tia` | `in fb out vdd vss` | CMOS inverter with rppd feedback from `out` to `fb`, and a bleed resistor from `in` to vss that lifts the output above the trip point |
 | `postamp` | `inp inn outp outn ibn vdd vss` | Two resistively loaded NMOS stages, tails mirrored from the current into `ibn` |
-| `ocloop` | `sp sn ip in ibn vdd vss` | Senses the post-amplifier outputs through rppd dividers, integrates on MIM capacitors, sources a differential current into the TIA inputs |
-| `comparator` | `inp inn clk q vdd vss` | Clock buffer, modified StrongARM with a separate integrating input stage (double tail), NAND SR latch |
+| `ocloop` | `sp sn ip in ibn vdd vss` | Senses the post-amplifier outputs through series rppd into a folded-cascode OTA with its own reference, integrates on a 3.9 pF MIM capacitor, and sinks a differential current from the TIA inputs through degenerated NMOS injectors |
+| `comparator` | `inp inn clk q vdd vss` | Clock buffer, modified StrongARM with a separate integrating input stage (double tail), kick compensation, NAND SR latch |
 | `bias` | `ipa ioc vdd vss` | Beta-multiplier constant-gm bias with start-up, 50 uA and 20 uA at tt |
 | `core` | `inp inn fbp fbn ocp ocn op on ipa ioc vdd vss` | Two `tia`, `postamp` and `ocloop`, drawn. `fbp`, `fbn` are the far ends of the feedback resistors and `ocp`, `ocn` the loop's injector outputs, which `yerdo_rx` joins to `inp`, `inn` |
 | `yerdo_rx` | `inp inn clk dout vdd vss` | `core`, `comparator` and `bias` |
