@@ -320,6 +320,17 @@ PA_TOP  = 35.4     # ring top above the band's base
 PITCH   = 1.0      # between the differential tracks, to keep their coupling low
 
 
+def join_tail(cell, pair, rails, x):
+    """Source bar of an ABBA pair, dropped to its tail drain rails at -x and x."""
+    bar = pair[0].source("bottom", x1=-x - 0.3, x2=x + 0.3)
+    for sign, rail in ((-1, rails[0]), (1, rails[1])):
+        via(cell, sign * x, rail.center().y, 2, 3)
+        via(cell, sign * x, bar.center().y, 1, 3)
+        wire(cell, 3, [(sign * x, rail.center().y), (sign * x, bar.center().y)])
+    for m in pair[1:]:
+        m.source("bottom")
+
+
 def draw_postamp(cell, y0):
     """Post-amplifier between y0 and y0 + PA_TOP; returns its port positions."""
     ptap_ring(cell, -PA_HALF, y0, PA_HALF, y0 + PA_TOP)
@@ -355,13 +366,7 @@ def draw_postamp(cell, y0):
 
     # stage 1 pair
     p1 = abba_mos(cell, "nmos", 10, 0.5, 2, t2l.top + 1.4)
-    s1_bar = p1[0].source("bottom", x1=-s1_x - 0.3, x2=s1_x + 0.3)
-    for sign, rail in ((-1, s1[0]), (1, s1[1])):
-        via(cell, sign * s1_x, rail.center().y, 2, 3)
-        via(cell, sign * s1_x, s1_bar.center().y, 1, 3)
-        wire(cell, 3, [(sign * s1_x, rail.center().y), (sign * s1_x, s1_bar.center().y)])
-    for m in p1[1:]:
-        m.source("bottom")
+    join_tail(cell, p1, s1, s1_x)
     tp_y = p1[0].top + 1.1
     tn_y = tp_y + PITCH
     x1n_y = tn_y + PITCH
@@ -386,13 +391,7 @@ def draw_postamp(cell, y0):
 
     # stage 2 pair
     p2 = abba_mos(cell, "nmos", 8, 0.3, 2, x1p_y + 1.0)
-    s2_bar = p2[0].source("bottom", x1=-s2_x - 0.3, x2=s2_x + 0.3)
-    for sign, rail in ((-1, s2[0]), (1, s2[1])):
-        via(cell, sign * s2_x, rail.center().y, 2, 3)
-        via(cell, sign * s2_x, s2_bar.center().y, 1, 3)
-        wire(cell, 3, [(sign * s2_x, rail.center().y), (sign * s2_x, s2_bar.center().y)])
-    for m in p2[1:]:
-        m.source("bottom")
+    join_tail(cell, p2, s2, s2_x)
     outp_y = p2[0].top + 1.0
     outn_y = outp_y + PITCH
     x1n_hi = outn_y + PITCH
