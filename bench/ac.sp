@@ -9,12 +9,20 @@
 .param clk_on=0
 
 .control
+set wr_singlescale
+set wr_vecnames
 foreach hold 0 1
   alterparam clk_hold = $hold
   reset
   op
   ac dec 40 1k 10g
-  let zt    = mag(v(xdut.op, xdut.on))
+  let ztc   = v(xdut.op) - v(xdut.on)
+  if $hold = 0
+    wrdata zt_clk0.dat ztc
+  else
+    wrdata zt_clk1.dat ztc
+  end
+  let zt    = mag(ztc)
   meas ac zt_ohm find zt at=10meg
   let ztn   = zt/zt_ohm
   meas ac bw_hz when ztn=0.70711 fall=last

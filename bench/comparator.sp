@@ -33,7 +33,7 @@ xinv    qb      q       vddl    0       sg13g2_inv_1
 cq      q       0       10f
 
 .control
-save v(clk) v(q) v(inp) v(inn) v(xcmp.dp) v(xcmp.dn) i(vdd)
+save v(clk) v(q) v(inp) v(inn) v(pat) v(xcmp.dp) v(xcmp.dn) i(vdd)
 
 * figures kept across runs
 setplot const
@@ -47,6 +47,9 @@ let errors = 0
 * alternating +/-2 mV, twelve cycles
 * ------------------------------------------------------------
 tran 5p 12.5n
+set wr_singlescale
+set wr_vecnames
+wrdata comparator_pins.dat v(clk) v(pat) v(inp) v(inn)
 let cm = 0.5*(v(inp) + v(inn))
 let d_int = v(xcmp.dp) - v(xcmp.dn)
 

@@ -1,7 +1,7 @@
 #-------------------------------------------------------------------------------
 # __main__.py  Command line for the benches' post scripts
 #-------------------------------------------------------------------------------
-"""python3 -m yerdo {pwl,prbs,supply}: figures as 'name = number' lines.
+"""python3 -m yerdo {pwl,prbs,supply,model}: figures as 'name = number' lines.
 
 On any failure: 'error: ...' on stderr, exit status 1, no figure.
 """
@@ -12,6 +12,7 @@ import re
 import shlex
 import sys
 
+from . import model
 from .eye import prbs_figures
 from .prbs import PERIOD, pwl_text
 from .tone import iin_pp_ua, zt_magnitude
@@ -61,6 +62,10 @@ def parse(argv):
                    help="whole tone periods at the end of the run")
     q.add_argument("waves", nargs="+",
                    help="one file a state, named *_STATE.dat")
+
+    # model
+    sub.add_parser("model", help="the model bench of one corner, under "
+                                 "the sign-off")
     return p.parse_args(argv)
 
 
@@ -82,6 +87,8 @@ def run(argv):
         with open(args.out, "w", encoding="ascii") as f:
             f.write(text)
         return []
+    if args.cmd == "model":
+        return model.run()
     if args.cmd == "prbs":
         aperture = tuple(1e-12 * a for a in args.aperture)
         errors, eye_mv = prbs_figures(read_wrdata(args.wave),
@@ -104,7 +111,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         lines = run(argv)
-    except (Failure, OSError, ValueError) as exc:
+    except (Failure, OSError, ValueError, model.BenchError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     for line in lines:

@@ -125,3 +125,27 @@ def prbs_figures(wave, ui=1e-9, bits=PERIOD, aperture=(0.0, 0.0)):
     seen = np.interp(edges[:, None] + offsets[None, :], t, vdiff)
     eye = eye_height(seen.min(axis=1), seen.max(axis=1))
     return bit_errors(dec), 1e3 * eye
+
+
+def eye_centre_delay(t, vdiff, ui, aperture_mid, start=10e-9, count=8,
+                     half_edge=20e-12):
+    """Return the clock delay that puts the aperture's middle on the eye.
+
+    As the prbs bench's first pass: the circular mean of the first count
+    zero crossings of vdiff after start is the eye's edge, half a UI later
+    is its centre, and the clock's mid crossing (half_edge after its
+    delay) must lead that by aperture_mid.  The result lies in [0, ui).
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(vdiff, float)
+    sel = t >= start
+    t, v = t[sel], v[sel]
+    idx = np.flatnonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))[:count]
+    if idx.size < count:
+        raise ValueError(f"only {idx.size} crossings after {start:.3g} s, "
+                         f"{count} needed")
+    tx = t[idx] + (t[idx + 1] - t[idx]) * v[idx] / (v[idx] - v[idx + 1])
+    angle = np.arctan2(np.sin(2 * np.pi * tx / ui).sum(),
+                       np.cos(2 * np.pi * tx / ui).sum())
+    centre = (angle / (2 * np.pi) + 0.5) % 1.0
+    return float((centre * ui - half_edge - aperture_mid) % ui)
