@@ -188,3 +188,23 @@ def tone_file(tmp_path):
                 "v(op)": VCM + vd / 2, "v(on)": VCM - vd / 2}
         return write_wrdata(tmp_path / name, cols)
     return write
+
+
+@pytest.fixture
+def record_file(tmp_path):
+    """Return write(bits, samples, ...) -> path of a model phase record.
+
+    samples are flattened, phases to a bit, in mV; header adds fields
+    after the required ones.
+    """
+    def write(bits, samples, name="record.txt", phases=40, ipp_ua=10,
+              ui_ps=1000, header="corner=tt seed=1"):
+        table = np.column_stack([np.asarray(bits),
+                                 np.reshape(samples, (len(bits), phases))])
+        first = (f"# yerdo_rx phase record ui_ps={ui_ps:g} phases={phases} "
+                 f"ipp_ua={ipp_ua:g} {header}")
+        path = tmp_path / name
+        np.savetxt(path, table, fmt=["%d"] + ["%.4f"] * phases,
+                   header=first, comments="")
+        return path
+    return write

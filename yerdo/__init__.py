@@ -1,7 +1,9 @@
 #-------------------------------------------------------------------------------
 # __init__.py  YERDO measurement code for the benches
 #-------------------------------------------------------------------------------
-"""Bit errors, eye height and supply tone from ngspice wrdata files.
+"""Bit errors, eye height and supply tone from ngspice wrdata files, and
+Q, bathtub and sensitivity from the model's phase records.
 
-Run as ``python3 -m yerdo {pwl,prbs,supply} ...`` from the repository root.
+Run as ``python3 -m yerdo {pwl,prbs,supply,ber} ...`` from the repository
+root.
 """

@@ -1,17 +1,20 @@
 #-------------------------------------------------------------------------------
 # __main__.py  Command line for the benches' post scripts
 #-------------------------------------------------------------------------------
-"""python3 -m yerdo {pwl,prbs,supply}: figures as 'name = number' lines.
+"""python3 -m yerdo {pwl,prbs,supply,ber}: figures as 'name = number' lines.
 
 On any failure: 'error: ...' on stderr, exit status 1, no figure.
 """
 
 import argparse
+import math
 import os
 import re
 import shlex
 import sys
 
+from .ber import (TARGET, amplitude_name, curve_text, q_for_ber,
+                  read_record, record_figures, sensitivity)
 from .eye import prbs_figures
 from .prbs import PERIOD, pwl_text
 from .tone import iin_pp_ua, zt_magnitude
@@ -61,6 +64,14 @@ def parse(argv):
                    help="whole tone periods at the end of the run")
     q.add_argument("waves", nargs="+",
                    help="one file a state, named *_STATE.dat")
+
+    # ber
+    q = sub.add_parser("ber", help="Q, bathtub and sensitivity of model "
+                                   "phase records")
+    q.add_argument("records", nargs="+", help="phase records of the model")
+    q.add_argument("--target", type=float, default=TARGET,
+                   help="BER of the bathtub and the sensitivity")
+    q.add_argument("--curve", help="write the bathtub curves to this file")
     return p.parse_args(argv)
 
 
@@ -71,6 +82,40 @@ def state_name(path):
     if not re.fullmatch(r"[a-z][a-z0-9]*", state):
         raise Failure(f"{path}: no state name (want NAME_STATE.dat)")
     return state
+
+
+def ber_lines(args):
+    """Return the figures of the ber command; write --curve if given."""
+    records = [read_record(path) for path in args.records]
+    names = [amplitude_name(r.ipp_ua) for r in records]
+    if len(set(names)) != len(names):
+        raise Failure(f"amplitudes repeated: {' '.join(names)} uA")
+    lines, found = [], []
+    for record, name in zip(records, names):
+        q, delay_ps, tub = record_figures(record, args.target)
+        found.append((record.ipp_ua, q, tub))
+        lines += [f"q_{name}ua = {q:.6g}",
+                  f"q_delay_{name}ua_ps = {delay_ps:.6g}",
+                  f"bathtub_{name}ua_ui = {tub.opening_ui:.6g}"]
+
+    # sensitivity from a pair
+    warning = None
+    if len(found) == 2:
+        (a, q_a, _), (b, q_b, _) = found
+        sens = sensitivity(a, q_a, b, q_b, args.target)
+        if math.isinf(sens):
+            warning = (f"no sens_ua: ISI alone holds Q below "
+                       f"{q_for_ber(args.target):.4g}")
+        else:
+            lines.append(f"sens_ua = {sens:.6g}")
+
+    if args.curve:
+        text = curve_text(names, [tub for _, _, tub in found])
+        with open(args.curve, "w", encoding="ascii") as f:
+            f.write(text)
+    if warning:
+        print(f"warning: {warning}", file=sys.stderr)
+    return lines
 
 
 def run(argv):
@@ -87,6 +132,8 @@ def run(argv):
         errors, eye_mv = prbs_figures(read_wrdata(args.wave),
                                       args.ui, args.bits, aperture)
         return [f"errors = {errors}", f"eye_mv = {eye_mv:.6g}"]
+    if args.cmd == "ber":
+        return ber_lines(args)
 
     # supply
     states = [state_name(path) for path in args.waves]
