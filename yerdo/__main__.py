@@ -1,7 +1,7 @@
 #-------------------------------------------------------------------------------
 # __main__.py  Command line for the benches' post scripts
 #-------------------------------------------------------------------------------
-"""python3 -m yerdo {pwl,prbs,supply,model}: figures as 'name = number' lines.
+"""python3 -m yerdo {pwl,prbs,supply,ber,model}: 'name = number' lines.
 
 On any failure: 'error: ...' on stderr, exit status 1, no figure.
 """
@@ -13,6 +13,7 @@ import shlex
 import sys
 
 from . import model
+from .ber import TARGET, figure_lines
 from .eye import prbs_figures
 from .prbs import PERIOD, pwl_text
 from .tone import iin_pp_ua, zt_magnitude
@@ -66,6 +67,14 @@ def parse(argv):
     # model
     sub.add_parser("model", help="the model bench of one corner, under "
                                  "the sign-off")
+
+    # ber
+    q = sub.add_parser("ber", help="Q, bathtub and sensitivity of model "
+                                   "phase records")
+    q.add_argument("records", nargs="+", help="phase records of the model")
+    q.add_argument("--target", type=float, default=TARGET,
+                   help="BER of the bathtub and the sensitivity")
+    q.add_argument("--curve", help="write the bathtub curves to this file")
     return p.parse_args(argv)
 
 
@@ -76,6 +85,14 @@ def state_name(path):
     if not re.fullmatch(r"[a-z][a-z0-9]*", state):
         raise Failure(f"{path}: no state name (want NAME_STATE.dat)")
     return state
+
+
+def ber_lines(args):
+    """Return the figures of the ber command; write --curve if given."""
+    lines, warning = figure_lines(args.records, args.target, args.curve)
+    if warning:
+        print(f"warning: {warning}", file=sys.stderr)
+    return lines
 
 
 def run(argv):
@@ -94,6 +111,8 @@ def run(argv):
         errors, eye_mv = prbs_figures(read_wrdata(args.wave),
                                       args.ui, args.bits, aperture)
         return [f"errors = {errors}", f"eye_mv = {eye_mv:.6g}"]
+    if args.cmd == "ber":
+        return ber_lines(args)
 
     # supply
     states = [state_name(path) for path in args.waves]

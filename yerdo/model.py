@@ -14,12 +14,14 @@ Q, bathtub and sensitivity are printed.
 import os
 import re
 import subprocess
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from .ber import figure_lines
 from .eye import clock_edges, eye_centre_delay, prbs_figures
 from .fit import fit_kick, fit_noise, fit_zt, noise_rms
 from .tone import iin_pp_ua, zt_magnitude
@@ -318,7 +320,9 @@ def run(env=os.environ):
              f"tcq_ps = {p['tcq_ps']:.6g}",
              f"kick_gain = {p['kick'].gain:.4g}",
              f"kick_peak_ps = {p['kick'].peak * 1e12:.4g}"] + lines
-    from . import ber
-    lines += ber.figure_lines([str(r) for r in records])
+    figures, warning = figure_lines(records, curve=folder / "bathtub.dat")
+    if warning:
+        print(f"warning: {warning}", file=sys.stderr)
+    lines += figures
     lines.append(f"model_bench_s = {time.monotonic() - start:.4g}")
     return lines
