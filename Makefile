@@ -8,11 +8,11 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: deps layout sim test unit signoff sweep crossings clean
+.PHONY: deps layout sim test unit signoff datasheet sweep crossings clean
 
 # python packages
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy pytest
 
 # drawn core, rebuilt from its script every time
 layout:
@@ -28,10 +28,19 @@ test: layout unit signoff
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# The commit of the run is kept for the datasheet, marked when the tree
+# differs from it.
 signoff: deps layout
+	@mkdir -p build/signoff
+	@echo "$$(git describe --always --dirty 2>/dev/null || echo unknown) $$(date -u +%F)" > build/signoff/run.txt
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# datasheet curves and tables from the last signoff run
+datasheet: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/make_datasheet.py
 
 # design sweeps, outside CI
 sweep: deps

@@ -11,6 +11,13 @@
 .control
 set wr_singlescale
 set wr_vecnames
+
+* pin levels for the datasheet
+op
+let inp_dc_v = v(inp)
+let op_cm_v = 0.5*(v(xdut.op) + v(xdut.on))
+print inp_dc_v op_cm_v
+
 foreach hold 0 1
   alterparam clk_hold = $hold
   reset
