@@ -3,7 +3,7 @@
 *-------------------------------------------------------------------------------
 * The including deck places the receiver as xdut between these nets.
 
-.param imean_ua=0 ipp_ua=0 vtone=0 clk_on=1 clk_hold=0 tclk=0
+.param imean_ua=0 ipp_ua=0 vtone=0 clk_on=1 clk_hold=0 tclk=0 split=1
 
 * supply with tone
 vdd   vdd   0     dc {vdd} sin({vdd} {vtone/2} 100meg)
@@ -11,14 +11,19 @@ vdd   vdd   0     dc {vdd} sin({vdd} {vtone/2} 100meg)
 * split detector
 * Half P sources its current into inp from a clean bias, half N sinks it
 * from inn; 150 fF and 5 nA dark current each.
+* With split=0 half N is removed and the N TIA is a dummy. Half P then
+* carries the whole photocurrent, so the differential signal for a given
+* imean_ua or ac drive is the same in both arrangements. cpdn falls to
+* 1 aF rather than 0 to avoid a zero-valued capacitor in the netlist, and
+* 1 aF is far below the node's own capacitance.
 vpdp  vpdp  0     {vdd}
 vpdn  vpdn  0     0
 cpdp  inp   vpdp  150f
-cpdn  inn   vpdn  150f
+cpdn  inn   vpdn  {max(150f*split, 1a)}
 idkp  vpdp  inp   5n
-idkn  inn   vpdn  5n
-imp   vpdp  inp   dc {imean_ua*0.5u} ac 0.5
-imn   inn   vpdn  dc {imean_ua*0.5u} ac 0.5
+idkn  inn   vpdn  {5n*split}
+imp   vpdp  inp   dc {imean_ua*(1-split/2)*1u} ac {1-split/2}
+imn   inn   vpdn  dc {imean_ua*split/2*1u} ac {split/2}
 
 * clock through 100 ohm, 40 ps edges
 * With clk_on=0 it holds the level of clk_hold, for the small-signal benches.
