@@ -84,3 +84,8 @@ These come from scratch operating points and the benches named, on the schematic
 - Doubling the injectors at L 2 um dropped the slow_cold bandwidth to 679 MHz (ac bench, 1.08 V). Fix: L 1 um at W 16 um, 694 MHz.
 - The sinking injectors lift the TIA outputs 0.26 to 0.34 V above the trip point at 1.08 V, which also cleared the post-amplifier's first tail at fast_hot and 1.08 V (from -50 mV to +135 mV) without a change to the post-amplifier.
 - The driven injector half runs at an effective gm/Id of 5.8 at slow_cold and 1.08 V (4.3 at tt, 3.1 at fast_hot), above the plan's 5. More degeneration would push it out of saturation at fast_hot and 1.08 V. The limit was set for PMOS injectors whose Vsg carries the supply tone; these NMOS injectors and their gates refer to vss, and the supply row is met at 0.25 uApp worst. The trade is kept and written down here; no three attempts were made at it.
+
+## 20. Real-number model: the loop's peaking and the comparator's kickback
+These come from the model bench at tt (`signoff sim signoff/yerdo.toml model --corner tt`) while the model was built.
+- A first-order high-pass for the offset loop fitted the ac run with 1.1 dB and 6 deg rms error and put the mid-band gain 7 % high, because the loop peaks about 2.5 dB near 500 kHz. Fix: the loop as an integrator with the pole of its filter, 0.16 dB and 1.0 deg rms.
+- With the chain fitted to 0.2 dB the model's noiseless PRBS7 eye was 164 mV against 121 mV on the transistors (35 % off), and 82 against 61 mV at 5 uApp. The transistor pins dip towards zero by about a fifth of their value 50 to 100 ps after each rising clock edge, inside the aperture, as the integrating pair's drains fall apart and couple back through their overlap. Fix: the comparator bench records its pins, the model bench fits a triangular kickback of the pins' own value to it (30 % peak at 78 ps at tt, with 1.5 kohm sources), and the model shows it on the pins while deciding on the input before it. The eye error fell to 4.5 %.
