@@ -32,12 +32,15 @@ set zt_ohm = "$&zt"
 
 * thresholds from below (after 0s) and from above (after 1s)
 * Loop state lives in shell variables, because every tran opens a new plot.
-set range = 1.5
+* Five halvings of +/-0.75 uA leave 47 nA, as six of +/-1.5 uA did, at
+* five sixths of the run time. A threshold beyond the range prints no
+* figure, so its rows fail.
+set range = 0.75
 foreach pre -1.5 1.5
   alterparam ipre_ua = $pre
   set lo = -$range
   set hi = $range
-  foreach trial 1 2 3 4 5 6
+  foreach trial 1 2 3 4 5
     let mid = ($lo + $hi)/2
     set mid = "$&mid"
     alterparam itry_ua = $mid
@@ -64,7 +67,7 @@ let thr_fall_ua = $thr_fall
 print thr_rise_ua thr_fall_ua
 let beyond = (abs(thr_rise_ua) + 0.03 gt $range) + (abs(thr_fall_ua) + 0.03 gt $range)
 if beyond > 0
-  echo "offset beyond the +/-1.5 uA search range"
+  echo "offset beyond the +/-0.75 uA search range"
 else
   let step_ua = (thr_rise_ua + thr_fall_ua)/2
   let vres_mv = $vres_mv

@@ -98,7 +98,7 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - Eye about 30 % optimistic.
      - The eye is read over the comparator's aperture and the clock is placed by it; the common-mode kick is cut in the comparator.
      - Bench ``prbs`` (``eye_mv`` over the aperture); bench ``comparator`` (``kick_mv``), project row ``comparator_kick``.
-     - Open: the eye is read over 20 to 120 ps after the clock edge (121 mV at tt); the kick fell from 167 to 44.5 mV at tt but stays above 30 mV (55.9 mV at fast_hot). Pending.
+     - Open: the eye is read over 20 to 120 ps after the clock edge (121 mV at tt); the kick fell from 167 to 44.5 mV at tt but stays above 30 mV (55.9 mV at fast_hot). Pending. The model's eye is compared with this transistor eye over the same aperture (row ``model_eye``), and the model carries the differential kickback that the comparator bench records (failure note 20).
    * - R14
      - At slow_cold 26 to 32 mV of the previous decision is left on dp and dn at the next edge, and the latch output is still at 0.37 V 800 ps after it.
      - Risk of bit errors from a memory of the previous bit.

@@ -88,9 +88,8 @@ def load_report():
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.eE+-]+)\s*$")
 
 
-def command_figures(bench, corner):
-    """Return the figures a command bench printed at a corner."""
-    log = RUN / "spec" / bench / corner / "command.log"
+def printed_figures(log):
+    """Return the 'name = number' figures of a run's log."""
     if not log.exists():
         raise DatasheetError(f"{log} is missing")
     out = {}
@@ -99,6 +98,16 @@ def command_figures(bench, corner):
         if m:
             out[m.group(1)] = float(m.group(2))
     return out
+
+
+def command_figures(bench, corner):
+    """Return the figures a command bench printed at a corner."""
+    return printed_figures(RUN / "spec" / bench / corner / "command.log")
+
+
+def deck_figures(bench, folder):
+    """Return the figures a deck printed in one run folder."""
+    return printed_figures(RUN / "spec" / bench / folder / "run.log")
 
 
 # ------------------------------------------------------------------------------
@@ -304,19 +313,6 @@ def model_table():
     return lines + extra
 
 
-def deck_figures(bench, folder):
-    """Return the figures a deck printed in one run folder."""
-    log = RUN / "spec" / bench / folder / "run.log"
-    if not log.exists():
-        raise DatasheetError(f"{log} is missing")
-    out = {}
-    for line in log.read_text().splitlines():
-        m = FIGURE.match(line)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
-
-
 def pins_table():
     levels = {c: deck_figures("ac", c) for c in CORNERS}
     inp = [levels[c]["inp_dc_v"] for c in CORNERS]
@@ -339,6 +335,32 @@ def pins_table():
         "",
         f"The comparator's inputs (core outputs `op`, `on`) sit at "
         f"{rng(cm)} over the corners.",
+    ]
+
+
+def core_table():
+    """Return the drawn core's figures from its own configuration's run."""
+    path = ROOT / "build" / "signoff" / "core" / "report.json"
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing")
+    with open(path) as f:
+        core = json.load(f)
+    checks = core["checks"]
+    fig = core["figures"]
+    text = lambda name: "; ".join(it["text"] for it in checks[name]["items"])
+    return [
+        f"The drawn core's own run (`signoff run signoff/core.toml`, same "
+        f"commit) ended {core['verdict']}. Its figures are the following.",
+        "",
+        "| Item | Figure |",
+        "|---|---|",
+        f"| Area | {fig['core.area_um2']:.0f} um2 |",
+        f"| Wiring capacitance, extracted | {fig['core.wiring_fF']:.0f} fF |",
+        f"| DRC | {checks['drc']['status']}: {text('drc')} |",
+        f"| LVS | {checks['lvs']['status']}: {text('lvs')} |",
+        f"| Core bandwidth, comparator load, worst corner | "
+        f"{fig['spec.core_bw']:.0f} MHz (row core_bw, at least 600) |",
+        f"| Planted layout fault | {checks['faults']['status']} |",
     ]
 
 
@@ -377,6 +399,7 @@ def main():
         "pins": pins_table(),
         "characteristics": note + [""] + characteristics(rows, values, report),
         "model": note + [""] + model_table(),
+        "core": core_table(),
         "pending": pending_table(),
     }
     replace_blocks(DOC / "datasheet.md", blocks)

@@ -154,12 +154,11 @@ module yerdo_rx_tb;
   end
 
   task automatic write_phase_line(input integer bit_sent);
-    string line;
     integer i;
-    line = $sformatf("%0d", bit_sent);
+    $fwrite(fd, "%0d", bit_sent);
     for (i = 0; i < per_ui; i = i + 1)
-      line = {line, $sformatf(" %.4f", row[i])};
-    $fdisplay(fd, "%s", line);
+      $fwrite(fd, " %.4f", row[i]);
+    $fwrite(fd, "\n");
   endtask
 
 endmodule

@@ -22,6 +22,8 @@ import math
 
 import numpy as np
 
+from .wrdata import read_ascii
+
 HEADER = "# yerdo_rx phase record"
 REQUIRED = ("ui_ps", "phases", "ipp_ua")
 MIN_BITS = 1000
@@ -107,14 +109,7 @@ def _bad_number(fields):
 def read_record(path):
     """Return the Record read from a phase record file."""
     path = str(path)
-    try:
-        with open(path, encoding="ascii") as f:
-            text = f.read()
-    except OSError as exc:
-        raise RecordError(f"{path}: cannot read ({exc.strerror})") from None
-    except UnicodeDecodeError:
-        raise RecordError(f"{path}: not a text file") from None
-    lines = text.splitlines()
+    lines = read_ascii(path, RecordError).splitlines()
     if not lines:
         raise RecordError(f"{path}: empty file")
     header = _header_fields(path, lines[0])

@@ -47,16 +47,21 @@ def net(wave, name):
     return wave[found[0]]
 
 
+def read_ascii(path, error):
+    """Return the text of a file, or raise error naming it."""
+    try:
+        with open(path, encoding="ascii") as f:
+            return f.read()
+    except OSError as exc:
+        raise error(f"{path}: cannot read ({exc.strerror})") from None
+    except UnicodeDecodeError:
+        raise error(f"{path}: not a text file") from None
+
+
 def read_wrdata(path):
     """Return a Waveform {name: array} read from a wrdata file."""
     path = str(path)
-    try:
-        with open(path, encoding="ascii") as f:
-            text = f.read()
-    except OSError as exc:
-        raise WaveformError(f"{path}: cannot read ({exc.strerror})") from None
-    except UnicodeDecodeError:
-        raise WaveformError(f"{path}: not a text file") from None
+    text = read_ascii(path, WaveformError)
     rows = [line.split() for line in text.splitlines()]
     lines = [(n, f) for n, f in enumerate(rows, 1) if f]
     if not lines:

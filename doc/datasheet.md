@@ -51,7 +51,10 @@ A 50 mVpp supply tone referred to the input, against frequency, for the split de
 
 ## 5. Drawn core
 
-The core is drawn by `layout/core.py`, a klayout.db script with the kit's PCells: the TIA pair mirrored about the axis, the post-amplifier and loop pairs common-centroid, the loads interdigitated and the MIM capacitors placed symmetrically. The `core` configuration checks DRC, LVS and extraction, and its area is in section 3.
+The core is drawn by `layout/core.py`, a klayout.db script with the kit's PCells: the TIA pair mirrored about the axis, the post-amplifier and loop pairs common-centroid, the loads interdigitated and the MIM capacitors placed symmetrically. The `core` configuration checks DRC, LVS and extraction.
+
+<!-- generated: core -->
+<!-- end generated -->
 
 ![Core layout](core_layout.png)
 
@@ -59,7 +62,7 @@ The core is drawn by `layout/core.py`, a klayout.db script with the kit's PCells
 
 `model/yerdo_rx.sv` runs under Icarus Verilog (`-g2012`) with a fixed time step. The TIA is the second-order response of (A.1) in the appendix to chapter 3 of the thesis "Enhancing Performance of Analog Mixed Signal Circuits using Integrated Silicon-Photonics", followed by the two post-amplifier poles and the offset loop, which is an integrator with one filter pole. The input-referred noise has the density of (A.6), A + B f^2 + C f^4, shaped from one seeded white source. The supply tone, the residual offset and the comparator's threshold, aperture, kickback and clock-to-output delay complete it. The comparator's input noise (3.3 nV/rtHz averaged over the aperture) is an estimate from the thermal noise of its input pair, because ngspice gives no noise for a clocked circuit.
 
-The model bench fits these parameters at each corner to its own runs of the ac, noise, supply, offset and comparator benches on the extracted core, with no mismatch. At tt it also runs the transistor PRBS7 bench and compares the two noiseless eyes read over the same aperture. It then runs 2^15-1 PRBS records with noise at 10 and 5 uApp, whose Q at the best phase, bathtub opening at BER 1e-12 and the amplitude that gives BER 1e-12 are below.
+The model bench fits these parameters at each corner to its own runs of the ac, noise, supply sweep, offset and comparator benches on the extracted core, with no mismatch. The supply coupling is the split detector's tone at 100 MHz from the small-signal sweep, which agrees with the transient supply bench within about 1 %. At tt it also runs the transistor PRBS7 bench and compares the two noiseless eyes read over the same aperture. It then runs 2^15-1 PRBS records with noise at 10 and 5 uApp, whose Q at the best phase, bathtub opening at BER 1e-12 and the amplitude that gives BER 1e-12 are below.
 
 <!-- generated: model -->
 <!-- end generated -->
