@@ -24,6 +24,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from yerdo.ber import read_record, record_figures  # noqa: E402
 from yerdo.eye import clock_edges  # noqa: E402
 from yerdo.wrdata import read_wrdata  # noqa: E402
 
@@ -115,6 +116,7 @@ def deck_figures(bench, folder):
 # ------------------------------------------------------------------------------
 def save(fig, name):
     path = DOC / name
+    fig.tight_layout()
     fig.savefig(path, **PNG)
     plt.close(fig)
     if path.stat().st_size > MAX_PNG:
@@ -165,25 +167,26 @@ def plot_eye(run):
 
 
 def plot_bathtub(run):
+    # Recomputed from the run's records, so the curve can span both edges
+    # about the middle of the eye rather than the best-Q phase.
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for corner, style in zip(CORNERS, ("-", "--", ":")):
-        path = RUN / "spec" / "model" / corner / "bathtub.dat"
-        rows = path.read_text().split("\n")
-        names = rows[0].split()
-        data = np.loadtxt(path, skiprows=1)
-        for col, name in enumerate(names[1:], 1):
-            ber = np.clip(data[:, col], 1e-18, 1)
-            amp = name.replace("ber_", "").replace("ua", " uApp")
-            ax.semilogy(data[:, 0], ber, style,
-                        color="C0" if "10" in name else "C1",
-                        label=f"{amp}, {corner}")
+        folder = RUN / "spec" / "model" / corner / "phase"
+        for amp, colour in (("10", "C0"), ("5", "C1")):
+            record = read_record(folder / f"phase_{amp}ua.txt")
+            _, _, tub = record_figures(record)
+            middle = 0.5 * (tub.left_ui + tub.right_ui)
+            phase = np.linspace(-0.7, 0.7, 281)
+            ber = [tub.ber(middle + p) for p in phase]
+            ax.semilogy(phase, np.clip(ber, 1e-18, 1), style, color=colour,
+                        label=f"{amp} uApp, {corner}")
     ax.axhline(1e-12, color="0.5", lw=0.8)
     ax.set_ylim(1e-16, 1)
-    ax.set_xlabel("sampling phase about the eye centre (UI)")
+    ax.set_xlabel("sampling phase about the middle of the eye (UI)")
     ax.set_ylabel("BER")
     ax.set_title("Bathtub of the model, 2^15-1 PRBS with noise")
     ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=7, ncol=2)
+    ax.legend(fontsize=7, ncol=2, loc="upper center")
     stamp(ax, run)
     return save(fig, "ds_bathtub.png")
 
@@ -246,9 +249,27 @@ def status(report):
     return {it["name"]: it["status"] for it in report["checks"]["spec"]["items"]}
 
 
+def row_status(name, row, nums, state, pending):
+    """Return met or missed, marked stretch or pending."""
+    if name in state:
+        met = state[name] == "pass"
+    else:
+        met = all(("min" not in row or v >= row["min"])
+                  and ("max" not in row or v <= row["max"]) for v in nums)
+    words = "met" if met else "missed"
+    if row.get("stretch"):
+        return words + " (stretch)"
+    if not met and f"yerdo:spec:{name}" in pending:
+        return words + ", pending"
+    return words
+
+
 def characteristics(rows, values, report):
     """Return the electrical characteristics table as markdown lines."""
     state = status(report)
+    pending = {line.split()[0] for line in
+               (ROOT / "signoff" / "pending").read_text().splitlines()
+               if line.strip() and not line.startswith("#")}
     lines = ["| Parameter | Limit | Min | Typ | Max | Unit | View | Status |",
              "|---|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
@@ -260,14 +281,11 @@ def characteristics(rows, values, report):
             continue
         nums = [v for _, v, _ in vals]
         typ = [v for w, v, _ in vals if corner_of(w) == "tt"]
-        kind = "stretch" if row.get("stretch") else ""
-        st = state.get(name, "")
-        st = {"pass": "met", "fail": "missed"}.get(st, st)
         lines.append(
             f"| {row.get('about', name)} | {limit_text(row)} "
             f"| {fmt(min(nums))} | {fmt(worst(typ, row)) if typ else ''} "
             f"| {fmt(max(nums))} | {row.get('unit', '')} | {view(row)} "
-            f"| {st}{' (stretch)' if kind else ''} |")
+            f"| {row_status(name, row, nums, state, pending)} |")
     return lines
 
 
