@@ -45,7 +45,7 @@ foreach pre -1.5 1.5
     set mid = "$&mid"
     alterparam itry_ua = $mid
     reset
-    tran 10p 4n
+    tran 20p 4n
     meas tran dout_end find v(dout) at=3.9n
     if dout_end > $vhalf
       set hi = $mid

@@ -24,7 +24,7 @@ op
 * The zero crossings of op - on after the first bits give the eye's edge;
 * their circular mean plus half a bit is where the comparator's aperture
 * must sit, so the clock edge goes that much earlier.
-tran 10p 42n
+tran 10p 34n
 let vd = v(xdut.op) - v(xdut.on)
 let sumc = 0
 let sums = 0

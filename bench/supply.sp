@@ -15,13 +15,13 @@ ac lin 1 100meg 100meg
 let ztd = v(xdut.op) - v(xdut.on)
 wrdata zt.dat ztd
 
-tran 10p 14n
+tran 10p 12n
 wrdata supply_dark.dat v(xdut.op) v(xdut.on)
 
 alterparam imean_ua = 5
 reset
 op
-tran 10p 14n
+tran 10p 12n
 wrdata supply_mean.dat v(xdut.op) v(xdut.on)
 .endc
 .end
