@@ -333,6 +333,7 @@ def model_table():
 
 def pins_table():
     levels = {c: deck_figures("ac", c) for c in CORNERS}
+    mean = min(deck_figures("mean_range", c)["imean_max_ua"] for c in CORNERS)
     inp = [levels[c]["inp_dc_v"] for c in CORNERS]
     cm = [levels[c]["op_cm_v"] for c in CORNERS]
     rng = lambda v: f"{min(v):.2f} to {max(v):.2f} V"
@@ -340,7 +341,8 @@ def pins_table():
         "| Pin | Direction | Level | Range |",
         "|---|---|---|---|",
         f"| `inp` | input | photocurrent of the P half, into the pin; "
-        f"self-biased at {rng(inp)} | 0 to 10 uA mean, 5 to 10 uApp |",
+        f"self-biased at {rng(inp)} | 0 to {mean:.0f} uA mean (the loop's "
+        f"range, row oc_mean_range), 5 to 10 uApp |",
         f"| `inn` | input | photocurrent of the N half, out of the pin; "
         f"self-biased as `inp` | as `inp` |",
         "| `clk` | input | CMOS clock, rising edge decides | 1 GHz, "
@@ -382,6 +384,19 @@ def core_table():
     ]
 
 
+def supply_lines():
+    """Return the split and dummy tones at 100 MHz, a corner each."""
+    figs = {c: deck_figures("supply_sweep", c) for c in CORNERS}
+    lines = ["| Corner | Split detector | Single-ended TIA with dummy | "
+             "Ratio |", "|---|---|---|---|"]
+    for c in CORNERS:
+        f = figs[c]
+        lines.append(f"| {c} | {f['tone_split_pp_ua']:.3f} uApp "
+                     f"| {f['tone_dummy_pp_ua']:.2f} uApp "
+                     f"| {f['split_gain_db']:.1f} dB |")
+    return lines
+
+
 def pending_table():
     lines = ["| Item | Reason |", "|---|---|"]
     text = (ROOT / "signoff" / "pending").read_text()
@@ -418,6 +433,7 @@ def main():
         "characteristics": note + [""] + characteristics(rows, values, report),
         "model": note + [""] + model_table(),
         "core": core_table(),
+        "supply": note + [""] + supply_lines(),
         "pending": pending_table(),
     }
     replace_blocks(DOC / "datasheet.md", blocks)
