@@ -158,7 +158,7 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - CI time.
      - Faults aimed at short checks (bias start-up, LVS of the core); transient steps of 10 ps.
      - CPU time of each bench in the CI run.
-     - Closed, with little margin: the clean-clone CI run of commit 1af06fb took 29 minutes on 8 cores, of which the offset bench used about half the CPU time and the supply bench a third.
+     - Closed: the clean-clone CI run of commit ca215e5 took 22 minutes on 8 cores (155 CPU-minutes), with the model bench and its fault added. The model fault reruns the model bench at the three corners, 179 s of the run, because the bench's own transistor PRBS7 at tt is needed for its eye. The supply bench runs over one tone period, the offset search over +/-0.75 uA in five halvings at the same resolution, and the model rows are listed first, so that the longest bench does not start last.
    * - S1
      - Once the core is drawn, ``ac``, ``noise`` and ``prbs`` could still run on the schematic, whose wire loads are gone, and pass a bandwidth that the extracted core misses (630 MHz becoming about 595 MHz with 40 fF more at PA1's output).
      - Would pass a missed row.

@@ -1,16 +1,6 @@
 //------------------------------------------------------------------------------
 // yerdo_rx_tb.sv  PRBS records of the receiver model
 //------------------------------------------------------------------------------
-// Plusargs:
-//   +mode=eye     PRBS7 as the prbs bench drives it, noiseless, every step
-//                 written as ngspice's wrdata would (clk, dout, op, on)
-//   +mode=phase   PRBS15, noise on, one line a UI: the bit sent and the
-//                 comparator input at every step of that UI, in mV
-//   +mode=wave    a sine of +freq_hz (none if 0) and +ipp_ua, noise if
-//                 +noise=1, v(op) - v(on) at every step
-//   +out=FILE  +ipp_ua=10  +tclk_ps=0  +bits=N  +seed=N (header only)
-// The model's parameters come from the generated yerdo_rx_params.svh.
-
 `timescale 1ps/1fs
 
 module yerdo_rx_tb;
@@ -31,6 +21,7 @@ module yerdo_rx_tb;
   yerdo_rx rx (.tick(tick), .clk(clk), .iin(iin), .noise_on(noise_on),
                .vd(vd), .vdec(vdec), .dout(dout));
 
+  // parameters, written by the model bench
   `include "yerdo_rx_params.svh"
 
   //----------------------------------------------------------------------------
@@ -59,6 +50,10 @@ module yerdo_rx_tb;
   integer bits, seed, with_noise, fd, steps, n, k, k_seen, bit_now, per_ui, j;
   real row[0:1023];
 
+  // Records: eye is PRBS7 as the prbs bench drives it, noiseless, every step
+  // in ngspice's wrdata layout. phase is PRBS15 with noise, a line a UI: the
+  // bit sent, then the comparator input at every step of that UI in mV.
+  // wave is a sine of +freq_hz, or noise alone, for the model's own tests.
   initial begin
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode");
     if (!$value$plusargs("out=%s", out))   $fatal(1, "no +out");

@@ -1,15 +1,7 @@
 #-------------------------------------------------------------------------------
 # model.py  Model bench: block runs, fit, Icarus records
 #-------------------------------------------------------------------------------
-"""The model bench of one corner, run by the sign-off as a command.
-
-The bench decks under bench/ run on the netlist that the sign-off hands
-over ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, the core extracted), each in a
-folder of its own under $SIGNOFF_DIR.  Their records give the model's
-parameters; Icarus then runs model/yerdo_rx.sv for the PRBS7 eye against
-the transistors' (typical corner) and for the 2^15-1 PRBS records whose
-Q, bathtub and sensitivity are printed.
-"""
+"""Model bench of one corner, run by the sign-off as a command."""
 
 import os
 import re
