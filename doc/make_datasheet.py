@@ -343,8 +343,8 @@ def pins_table():
         f"| `inp` | input | photocurrent of the P half, into the pin; "
         f"self-biased at {rng(inp)} | 0 to {mean:.0f} uA mean (the loop's "
         f"range, row oc_mean_range), 5 to 10 uApp |",
-        f"| `inn` | input | photocurrent of the N half, out of the pin; "
-        f"self-biased as `inp` | as `inp` |",
+        "| `inn` | input | photocurrent of the N half, out of the pin; "
+        "self-biased as `inp` | as `inp` |",
         "| `clk` | input | CMOS clock, rising edge decides | 1 GHz, "
         "0 to vdd, 40 ps edges through 100 ohm |",
         "| `dout` | output | CMOS, high with light on the P half, valid "

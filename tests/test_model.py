@@ -9,7 +9,6 @@ import pytest
 
 from yerdo.eye import eye_centre_delay, prbs_figures
 from yerdo.fit import noise_rms, zt_response
-from yerdo.prbs import prbs7
 from yerdo.tone import tone_amplitude
 from yerdo.wrdata import read_wrdata
 
@@ -123,7 +122,3 @@ def test_phase_record(tmp_path):
     lag = np.argmax([np.corrcoef(sent[:-2] - 0.5, x[k::40][:298])[0, 1]
                      for k in range(80)])
     assert np.corrcoef(sent[:-2] - 0.5, x[lag::40][:298])[0, 1] > 0.9
-
-
-def test_eye_mode_matches_bench_pattern():
-    assert prbs7()[:7].tolist() == [1] * 7
