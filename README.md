@@ -88,7 +88,7 @@ Two commands do all the set-up on a fresh machine and run the work. They are lis
 
 Two more targets run longer sweeps outside CI, and their results are recorded in `doc/`. `make sweep` runs the device and TIA sizing benches at the three corners, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (`doc/crossings.md`). `make layout` alone writes `build/layout/core.gds` and is run by `make test`.
 
-Python 3 with numpy, scipy and pytest is needed, and `make` installs them where they are missing. Icarus Verilog runs the model (`iverilog -g2012`, version 12 or later), and matplotlib draws the datasheet's curves. KLayout's Python module draws the layout; `$PYTHON_EXE` is used where it is set.
+Python 3 with numpy, scipy and pytest is needed, and `make` installs them where they are missing. Icarus Verilog runs the model (`iverilog -g2012`; version 13 is the one used here), and matplotlib draws the datasheet's curves. KLayout's Python module draws the layout; `$PYTHON_EXE` is used where it is set.
 
 ## 5. Layout of the repository
 
