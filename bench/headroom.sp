@@ -15,27 +15,9 @@
 * device probes do not survive extraction. The extraction holds only
 * capacitance, so the drawn core has this same operating point.
 
-.include ../ip/tia.sp
-.include ../ip/postamp.sp
-.include ../ip/ocloop.sp
-.include ../ip/cmloop.sp
+.include receiver_leaves.inc
 .include fixture.inc
 .param clk_on=0
-
-* receiver from leaves, instance names as in core and yerdo_rx
-.subckt core_leaves inp inn op on ipa ioc icm vdd vss
-xtp   inp  inp  tp   cm   vdd  vss  tia
-xtn   inn  inn  tn   cm   vdd  vss  tia
-xpa   tp   tn   on   op   ipa  vdd  vss  postamp
-xoc   op   on   inp  inn  ioc  vdd  vss  ocloop
-xcm   tp   tn   cm   icm  vdd  vss  cmloop
-.ends core_leaves
-
-.subckt receiver_leaves inp inn clk dout vdd vss
-xcore inp  inn  op   on   ipa  ioc  icm  vdd  vss  core_leaves
-xcmp  op   on   clk  dout vdd  vss  comparator
-xbias ipa  ioc  icm  vdd  vss  bias
-.ends receiver_leaves
 
 xdut  inp   inn   clk   dout  vdd   0     receiver_leaves
 

@@ -8,8 +8,14 @@
 * at the comparator's own input, comparator included, referred to the input.
 * Thresholds approached from a 0 and from a 1 are averaged, which cancels
 * the previous bit's memory and the settling of the strong bits.
+*
+* The receiver is built from the core's schematic leaves, on schematic
+* transistors as the offset is specified, not from the drawn core.
 
-.include receiver.inc
+.include receiver_leaves.inc
+.include fixture.inc
+
+xdut  inp   inn   clk   dout  vdd   vss   receiver_leaves
 .param imean_ua=5
 
 * trial steps, both directions in one run
@@ -34,16 +40,16 @@ set zt_ohm = "$&zt"
 
 * thresholds from below (after a 0) and from above (after a 1)
 * Loop state lives in shell variables, because every tran opens a new plot.
-* Five halvings of +/-0.75 uA leave 47 nA. Each run tries one step in each
+* Nine halvings of +/-1.2 uA leave 4.7 nA. Each run tries one step in each
 * direction and the step's levels are altered in place, so that no trial
 * pays for a reset. A threshold beyond the range prints no figure, so its
 * rows fail.
-set range = 0.75
+set range = 1.2
 set lo_rise = -$range
 set hi_rise = $range
 set lo_fall = -$range
 set hi_fall = $range
-foreach trial 1 2 3 4 5
+foreach trial 1 2 3 4 5 6 7 8 9
   let mid = ($lo_rise + $hi_rise)/2
   set mid_rise = "$&mid"
   let mid = ($lo_fall + $hi_fall)/2
@@ -74,7 +80,7 @@ let thr_fall_ua = $thr_fall
 print thr_rise_ua thr_fall_ua
 let beyond = (abs(thr_rise_ua) + 0.03 gt $range) + (abs(thr_fall_ua) + 0.03 gt $range)
 if beyond > 0
-  echo "offset beyond the +/-0.75 uA search range"
+  echo "offset beyond the +/-1.2 uA search range"
 else
   let step_ua = (thr_rise_ua + thr_fall_ua)/2
   let vres_mv = $vres_mv
