@@ -330,7 +330,7 @@ The circuits of this round depart from the plan in the eight places D1 to D8 lis
      - Over eight mismatch samples at the three corners the transient and the clock-low AC figures agreed within 4 % (0.0603 against 0.0580 uApp at slow_cold sample 18, the largest difference; 0.1611 against 0.1607 at slow_cold sample 3). The reviewer estimated by hand, against the 1 uApp limit: the kick charge's vdd dependence and the comparator load's clock dependence under 0.01 uApp, since the kick charge returns each cycle and the nodes settle within each phase (90 ps against 500 ps); the 50 mVpp tone's nonlinearity under 0.05 uApp; and one case that AC cannot see, a sample whose offset at the comparator is below the tone's peak there, so that its decisions and their kick toggle at 100 MHz, 0.1 to 0.2 uApp. The eight samples compared do not cover that case.
      - Sound with conditions: the worst figure (about 0.16 uApp) plus the toggling case stays under 1 uApp. Of the reviewer's conditions, the transient form is kept as bench ``supply_tran`` (``make supply-tran``) but was not run in full in this round; the clock-low figure against ``supply_sweep``'s 100 MHz value is the same within 0.01 % over all 60 samples, and the clock-high figure is at most 1.8 % above the clock-low one; a failed ``op`` or ``ac`` inside the bench is not yet made to void its figure beyond signoff's own note on transient fallbacks; and the plan's bench table still names a transient.
 
-The reviewer's findings against the whole of the revised circuits are listed below.
+The reviewer's findings against the whole of the revised circuits, and those of later runs, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -364,6 +364,11 @@ The reviewer's findings against the whole of the revised circuits are listed bel
      - The wide supply row misses on the schematic at every corner (1.05, 1.17 and 1.42 uApp at fast_hot, tt and slow_cold over 5 samples, at 0.5 to 1 GHz), and none of the departures moves it by more than 4 %.
      - The TIA changes of failure note 28.
      - Closed on the extracted core, where the row is met at 0.952 uApp worst of 60 (slow_cold sample 18); the schematic still misses it (failure note 28).
+
+   * - F7
+     - A dummy of the drawn core's sink reference row, beyond the vss bar's end, floated, and the receiver had no operating point at ff, 1.32 V, -40 C.
+     - The bar runs on under the dummy.
+     - Closed: row zt_ff_cold, 83.1 dBohm.
 
 3. References
 =============

@@ -1232,6 +1232,9 @@ def singles_top(core, ch, cd):
         x = sign * (EDGE - 1.5)
         array(core, 1, 3, x - 0.5, C_VSS[0] - 0.72, x + 0.5, C_VSS[1])
 
+    # the last dummy stands beyond the bar's end, so the bar runs on to it
+    rect(core, METAL[1], EDGE - 1.0, C_VSS[0] - 0.72, de.cx + 0.15, C_VSS[1])
+
     # substrate ties within 20 um of every NMOS: a row under channel BC and
     # a column between the pair and the singles
     ptap(core, -EDGE + 1.0, P_ROW[0], EDGE - 1.0, P_ROW[1])

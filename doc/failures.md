@@ -144,3 +144,6 @@ These come from DRC, LVS and extraction of the redrawn core and from the supply_
 - The 13 um feedback resistor did not fit under the vdd strap, so it is drawn as two 1 um segments in series standing over the bleed, joined at the top, with both ends at its foot. The NMOS substrate tie's implant then sat 0.14 um from the resistor's (pSD.b and EXTB.c). Fix: the tie starts 0.3 um in from the NMOS edge.
 - Split rejection at slow_cold was 39.75 dB on the extracted core against 41.25 dB on the schematic. At the 5 uA mean the steered pair turns a common-mode tone on loop nodes into differential current, and deleting groups of extracted capacitors from a 100 MHz deck found the couplings: rb to the tail-gate rail (2.4 fF), ct to pq (5.7 fF), pq to mid (11 fF), and 0.2 fF more from intp than from intn to vdd. Fix: a vss shield under the rb track, a shield between ct and pq, pq's gate contact among its units, and a mirrored vdd column in the axis bundle, which gave 40.38 dB.
 - The planted fault that shrinks the loop's capacitors first took only the two integrating ones to a tenth, and the model's Q at 10 uApp stayed at 11.8 against 7.03 (model bench, tt), because the common-mode capacitors to mid also integrate the difference. Fix: the fault shrinks all four, and Q falls to 6.4.
+
+## 31. A floating dummy in the drawn core
+The sink reference row of the loops' singles is placed rightward from x = 31 um, and its last dummy (NMOS 3.75/2 um) stood beyond the end of the vss bar, at 57 to 61 um. Its gate and both ends were joined to each other but to nothing else, so only wiring capacitance held the net. At ff, 1.32 V and -40 C with bcs passives the receiver then had no operating point: gmin and source stepping failed and the transient operating point stopped with a timestep too small (ac bench, extracted core). The sign-off corners do not include that point. Fix: the vss bar runs on under the dummy, and row zt_ff_cold holds the receiver's transimpedance there (83.1 dBohm, signoff sim ac at fast_hot with temp -40).
