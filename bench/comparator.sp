@@ -5,7 +5,7 @@
 .csparam vhalf={vdd/2}
 .param vstep=2m vrep=0
 
-* supplies, the load inverter on its own so that power is the comparator's
+* supplies, the load inverter on its own so that power is the comparator's and its bias's
 vdd     vdd     0       {vdd}
 vload   vddl    0       {vdd}
 
@@ -22,13 +22,19 @@ bcm     cms     0       v={0.83*vdd - 0.030} - 0.0011*temper
 * vrep = 0: +/-vstep alternating each cycle. vrep = 1: +vstep for six
 * cycles, then -vstep for six. Every change falls in the precharge half
 * of the clock.
-vpat    pat     0       pulse({-vstep} {vstep} 0.1n 50p 50p {0.95n + 5n*vrep} {2n + 10n*vrep})
+* The pattern starts from 0 V, because the operating point stores its
+* value at t = 0 on the comparator's coupling caps. vfirst cancels the
+* pulse's initial -vstep until the first step.
+vpat    pat0    0       pulse({-vstep} {vstep} 0.1n 50p 50p {0.95n + 5n*vrep} {2n + 10n*vrep})
+vfirst  pat     pat0    pwl(0 {vstep} 0.1n {vstep} 0.15n 0)
 bdp     inps    cms     v={0.5*v(pat)}
 bdn     cms     inns    v={0.5*v(pat)}
 rinp    inps    inp     1.5k
 rinn    inns    inn     1.5k
 
-xcmp    inp     inn     clk     q       vdd     0       comparator
+* preamplifier current from the real bias, so that it follows the corners
+xbias   0       0       0       ibn     vdd     0       bias
+xcmp    inp     inn     clk     q       ibn     vdd     0       comparator
 xinv    qb      q       vddl    0       sg13g2_inv_1
 cq      q       0       10f
 

@@ -12,6 +12,7 @@ vdd   vdd   0     {vdd}
 iipa  vdd   ipa   50u
 iioc  vdd   ioc   20u
 iicm  vdd   icm   10u
+iicp  vdd   icp   20u
 
 * split detector, 150 fF and 5 nA dark current a half
 vpdp  vpdp  0     {vdd}
@@ -26,7 +27,7 @@ imn   inn   vpdn  dc 0 ac 0.5
 * core with its loops joined, comparator as load
 xdut  inp   inn   inp   inn   inp   inn   cm    cm    op    on    ipa   ioc   icm   vdd   0     core
 vclk  clk   0     0
-xcmp  op    on    clk   q     vdd   0     comparator
+xcmp  op    on    clk   q     icp   vdd   0     comparator
 
 .control
 op

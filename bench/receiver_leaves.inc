@@ -21,12 +21,13 @@ xcm   tp   tn   cm   icm  vdd  vss  cmloop
 
 .subckt receiver_leaves inp inn clk dout vdd vss
 xcore inp  inn  op   on   ipa  ioc  icm  vdd  vss  core_leaves
-xcmp  op   on   clk  dout vdd  vss  comparator
-xbias ipa  ioc  icm  vdd  vss  bias
+xcmp  op   on   clk  dout icp  vdd  vss  comparator
+xbias ipa  ioc  icm  icp  vdd  vss  bias
 
 * estimated wiring, as in yerdo_rx
 cwipa ipa  vss  20f
 cwioc ioc  vss  20f
 cwicm icm  vss  20f
+cwicp icp  vss  20f
 cwclk clk  vss  10f
 .ends receiver_leaves

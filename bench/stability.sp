@@ -18,14 +18,14 @@ cpdp  inp   vpdp  150f
 cpdn  inn   vpdn  150f
 idkp  vpdp  inp   5n
 idkn  inn   vpdn  5n
-xbias ipa   ioc   icm   vdd   0     bias
+xbias ipa   ioc   icm   icp   vdd   0     bias
 
 * core with each TIA broken at its fb port, the offset loop at ocp, ocn
 * and the split-ratio loop between rb and cm
 * The offset loop's two halves are driven in antiphase, so that neither
 * injector closes it around the break.
 xcore inp   inn   fbp   fbn   ocp   ocn   rb    cm    op    on    ipa   ioc   icm   vdd   0     core
-xcmp  op    on    0     q     vdd   0     comparator
+xcmp  op    on    0     q     icp   vdd   0     comparator
 vtbp  inp   fbp   dc 0 ac {vtp}
 itbp  0     inp   dc 0 ac {itp}
 vtbn  inn   fbn   dc 0 ac {vtn}

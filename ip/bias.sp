@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------------------
 * bias.sp  Constant-gm bias with start-up, cascoded outputs
 *-------------------------------------------------------------------------------
-.subckt bias ipa ioc icm vdd vss
+.subckt bias ipa ioc icm icp vdd vss
 
 * core nmos, 1:4
 * L of 2 um lowers Vth (halo) and W/L of 4 keeps M1 near moderate
@@ -42,14 +42,16 @@ xncd nc   nc   vss  vss  sg13_lv_nmos w=1u    l=2u    ng=1
 xmcn pc   nb   vss  vss  sg13_lv_nmos w=8u    l=2u    ng=2
 xmcp pc   pc   vdd  vdd  sg13_lv_pmos w=3u    l=2u    ng=1
 
-* outputs, 50, 20 and 10 uA at tt
+* outputs, 50, 20, 10 and 20 uA at tt
 xmpa da   pb   vdd  vdd  sg13_lv_pmos w=100u  l=2u    ng=20
 xmoc dc   pb   vdd  vdd  sg13_lv_pmos w=40u   l=2u    ng=8
 xmcm dm   pb   vdd  vdd  sg13_lv_pmos w=20u   l=2u    ng=4
+xmpp dq   pb   vdd  vdd  sg13_lv_pmos w=40u   l=2u    ng=8
 
 * output cascodes
 xcpa ipa  pc   da   vdd  sg13_lv_pmos w=50u   l=0.5u  ng=10
 xcoc ioc  pc   dc   vdd  sg13_lv_pmos w=20u   l=0.5u  ng=4
 xccm icm  pc   dm   vdd  sg13_lv_pmos w=10u   l=0.5u  ng=2
+xcpp icp  pc   dq   vdd  sg13_lv_pmos w=20u   l=0.5u  ng=4
 
 .ends bias

@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------------------
-* comparator.sp  Integrating double-tail comparator with NAND SR latch
+* comparator.sp  Preamplifier, integrating double tail and SR latch
 *-------------------------------------------------------------------------------
-.subckt comparator inp inn clk q vdd vss
+.subckt comparator inp inn clk q ibn vdd vss
 
 * clock buffer
 xb1n  ckb   clk   vss   vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1  $ drives the ck stage and xcr
@@ -16,15 +16,48 @@ xb3p  ckd   ck    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
 xb4n  ckk   ckb   vss   vss   sg13_lv_nmos  w=0.7u   l=0.13u  ng=1
 xb4p  ckk   ckb   vdd   vdd   sg13_lv_pmos  w=1.4u   l=0.13u  ng=1
 
+* preamplifier tail, 40 times ibn
+xpd   ibn   ibn   vss   vss   sg13_lv_nmos  w=2u     l=1u     ng=1  $ 20 uA at tt
+xpt   pt    ibn   vss   vss   sg13_lv_nmos  w=80u    l=1u     ng=40 $ 0.72 mA at tt, 0.39 mA at slow_cold
+
+* preamplifier pair and loads
+* The load's drop must equal the post-amplifier's, so that the integrator
+* sees its usual common mode, and that caps the gain of a plain resistive
+* load at 2.5 at slow_cold. PMOS sources carry half of each side's current,
+* which lets the load be twice as large for the same drop.
+xp1   an    inp   pt    vss   sg13_lv_nmos  w=24u    l=0.13u  ng=6  $ least L for the input capacitance
+xp2   ap    inn   pt    vss   sg13_lv_nmos  w=24u    l=0.13u  ng=6
+xl1   vdd   an    vss         rppd          w=1u     l=5.7u         $ about 1.5 kohm
+xl2   vdd   ap    vss         rppd          w=1u     l=5.7u
+xpm   pq    ibn   vss   vss   sg13_lv_nmos  w=2u     l=1u     ng=1  $ one ibn into the PMOS diode
+xpq   pq    pq    vdd   vdd   sg13_lv_pmos  w=2u     l=0.5u   ng=1
+xq1   an    pq    vdd   vdd   sg13_lv_pmos  w=20u    l=0.5u   ng=4  $ 10 ibn, about half a side
+xq2   ap    pq    vdd   vdd   sg13_lv_pmos  w=20u    l=0.5u   ng=4
+
+* preamplifier Miller neutralisers
+xn1   ap    inp   ap    vss   sg13_lv_nmos  w=12u    l=0.13u  ng=3  $ half of xp1, cancels its Cgd
+xn2   an    inn   an    vss   sg13_lv_nmos  w=12u    l=0.13u  ng=3
+
+* AC coupling to the integrator
+* The integrator's gates are biased from the midpoint of ap and an, so the
+* preamplifier's own offset and any DC at the pins never reach it. Corner
+* 40 to 120 kHz, below the offset loop's high-pass.
+xcc1  ap    gp                cap_cmim      w=28u    l=28u          $ 1.2 pF, 25 times the gate load
+xcc2  an    gn                cap_cmim      w=28u    l=28u
+xrm1  ap    am    vss         rhigh         w=0.5u   l=50u    b=0   $ about 160 kohm, 1 % of the load
+xrm2  an    am    vss         rhigh         w=0.5u   l=50u    b=0
+xrb1  gp    am    vss         rhigh         w=0.5u   l=50u    b=11  $ about 2 Mohm, 1.2 at fast_hot
+xrb2  gn    am    vss         rhigh         w=0.5u   l=50u    b=11
+
 * integrator input pair
-xm1   dp    inp   p     vss   sg13_lv_nmos  w=16u    l=0.5u   ng=4  $ 8 um2 each, 1.9 mV pair sigma
-xm2   dn    inn   p     vss   sg13_lv_nmos  w=16u    l=0.5u   ng=4
+xm1   dp    gp    p     vss   sg13_lv_nmos  w=8u     l=0.25u  ng=2  $ W/L as before, a quarter of the area
+xm2   dn    gn    p     vss   sg13_lv_nmos  w=8u     l=0.25u  ng=2
 
 * kickback neutralisers
 * Each input also sees the opposite drain through an equal overlap, so the
-* differential swing of dp and dn does not feed back into the 1.5 kohm source.
-xk1   dn    inp   dn    vss   sg13_lv_nmos  w=8u     l=0.5u   ng=2  $ half of xm1, both ends on dn
-xk2   dp    inn   dp    vss   sg13_lv_nmos  w=8u     l=0.5u   ng=2
+* differential swing of dp and dn does not feed back into the coupling caps.
+xk1   dn    gp    dn    vss   sg13_lv_nmos  w=4u     l=0.25u  ng=1  $ half of xm1, both ends on dn
+xk2   dp    gn    dp    vss   sg13_lv_nmos  w=4u     l=0.25u  ng=1
 
 * integrator reset
 xr1   dp    ck    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1  $ dp within 30 mV of vdd by the next edge
@@ -40,12 +73,12 @@ xct   vdd   ct    vdd   vdd   sg13_lv_pmos  w=8.4u   l=1u     ng=2  $ about 90 f
 xcr   ct    ckb   vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1  $ empties ct in precharge
 
 * common-mode kick compensation
-* When p falls, the pair draws its channel charge from inp and inn. Each pin
+* When p falls, the pair draws its channel charge from gp and gn. Each gate
 * gets it back from a gate capacitor whose channel ckk empties at the same
 * time. The ckb capacitors on p, dp and dn cancel the feedthrough of the
-* rising clock through xsw and the resets, which kicked the pins upwards.
-xc1   ckk   inp   ckk   vss   sg13_lv_nmos  w=3u     l=0.5u   ng=1  $ 3/16 of the pair's gate area
-xc2   ckk   inn   ckk   vss   sg13_lv_nmos  w=3u     l=0.5u   ng=1
+* rising clock through xsw and the resets, which kicked the gates upwards.
+xc1   ckk   gp    ckk   vss   sg13_lv_nmos  w=1.5u   l=0.25u  ng=1  $ 3/16 of the pair's gate area
+xc2   ckk   gn    ckk   vss   sg13_lv_nmos  w=1.5u   l=0.25u  ng=1
 xfp   p     ckb   p     vss   sg13_lv_nmos  w=2u     l=0.13u  ng=1
 xfd1  dp    ckb   dp    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 xfd2  dn    ckb   dn    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
