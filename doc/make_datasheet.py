@@ -38,7 +38,7 @@ MAX_PNG = 150_000
 # views of the rows: the core is extracted wherever a bench includes it
 # The headroom bench builds its receiver from the schematic leaves, whose
 # operating point a capacitance-only extraction leaves unchanged.
-SCHEMATIC_BENCHES = {"comparator", "startup", "headroom"}
+SCHEMATIC_BENCHES = {"comparator", "startup", "headroom", "offset"}
 MODEL_BENCHES = {"model"}
 
 
@@ -337,13 +337,20 @@ def model_table():
     return lines + extra
 
 
+def mean_range_text(mean, where):
+    """The loop's range as each pin carries it: the benches put half of the
+    mean photocurrent on each pin, so the rows' figure is the sum."""
+    return (f"0 to {mean / 2:.0f} uA mean on each pin ({mean:.0f} uA summed), "
+            f"the offset loop's least range ({corner_of(where)})")
+
+
 def pins_table(values):
     levels = {c: deck_figures("ac", c) for c in CORNERS}
-    ranges = [v for row in ("oc_mean_range", "oc_mean_range_hot")
-              for _, v, _ in values.get(row, [])]
+    ranges = [(v, w) for row in ("oc_mean_range", "oc_mean_range_hot")
+              for w, v, _ in values.get(row, [])]
     if not ranges:
         raise DatasheetError("the run has no figure of the loop's mean range")
-    mean = min(ranges)
+    mean, where = min(ranges)
     inp = [levels[c]["inp_dc_v"] for c in CORNERS]
     cm = [levels[c]["op_cm_v"] for c in CORNERS]
     rng = lambda v: f"{min(v):.2f} to {max(v):.2f} V"
@@ -351,10 +358,8 @@ def pins_table(values):
         "| Pin | Direction | Level | Range |",
         "|---|---|---|---|",
         f"| `inp` | input | photocurrent of the P half, into the pin; "
-        f"self-biased at {rng(inp)} | 0 to {mean:.0f} uA mean (the loop's "
-        f"least range over the corners, both supply ends and ss at 105 C, "
-        f"rows oc_mean_range and oc_mean_range_hot), 5 to 10 uApp; split "
-        f"ratio 0.3 to 0.7 of the light on this half |",
+        f"self-biased at {rng(inp)} | {mean_range_text(mean, where)}, "
+        f"5 to 10 uApp; split ratio 0.3 to 0.7 of the light on this half |",
         "| `inn` | input | photocurrent of the N half, out of the pin; "
         "self-biased as `inp` | as `inp` |",
         "| `clk` | input | CMOS clock, rising edge decides | 1 GHz, "

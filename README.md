@@ -8,17 +8,17 @@ YERDO is an optical receiver front end for IHP SG13G2, built from sg13_lv MOS de
               clean bias                                         clk (1 GHz)
                  |                                                  |
    PD half P   [150 fF]   inp --+--[TIA P]-- tp --+                 |
-                                |                 +--[PA1]--[PA2]-- op/on --[StrongARM + SR latch]-- dout
+                                |                 +--[PA1]--[PA2]-- op/on --[preamp, AC coupling, StrongARM + SR latch]-- dout
    PD half N   [150 fF]   inn --+--[TIA N]-- tn --+                 |   |
                  |              ^  ^  bleeds to rb                  |   |
               clean bias        |  +-- [split-ratio loop: tp/tn common mode against a dark replica, trim rb]
                                 +----- [offset loop: sense op/on, integrate, steer one tail between inp and inn]
-                                       [constant-gm bias + start-up, cascoded outputs] --> PA tails, loops
+                                       [constant-gm bias + start-up, cascoded outputs] --> PA tails, loops, preamp
 ```
 
 The core (both TIAs, the post-amplifier and both loops) is drawn by `layout/core.py` as one half placed mirrored about its axis, and every receiver bench that includes it simulates its extracted netlist (capacitance only). The top level adds the comparator and the bias, which stay schematics. The loops can be broken at the core's ports `fbp`, `fbn`, `ocp`, `ocn`, which lie beside `inp` and `inn` on the same metal at the cell's edges, and at `rb` and `cm` on its bottom edge.
 
-The offset loop is fully differential. Its OTA integrates on two matched MIM capacitors and steers one tail current between two injectors, one on each TIA input, so that a tone carried by the tail current splits equally and stays common mode. The split-ratio loop holds the TIA outputs' common mode at its dark value when the detector's halves share the light unequally, by trimming the current drawn through the TIAs' bleed resistors from their common return.
+The offset loop is fully differential. Its OTA integrates on two matched MIM capacitors and steers one tail current between two injectors, one on each TIA input, so that a tone carried by the tail current splits equally and stays common mode. The comparator's preamplifier is AC-coupled to the StrongARM's integrating pair, below the offset loop's corner, so the preamplifier's own offset and whatever the loop leaves at `op`/`on` never reach the pair, and the preamplifier's gain divides the StrongARM's offset. The split-ratio loop holds the TIA outputs' common mode at its dark value when the detector's halves share the light unequally, by trimming the current drawn through the TIAs' bleed resistors from their common return.
 
 | Cell | Ports | Function |
 |---|---|---|
@@ -26,8 +26,8 @@ The offset loop is fully differential. Its OTA integrates on two matched MIM cap
 | `postamp` | `inp inn outp outn ibn vdd vss` | Two resistively loaded NMOS stages, tails mirrored from the current into `ibn` |
 | `ocloop` | `sp sn ip in ibn vdd vss` | Senses the post-amplifier outputs through series rppd into a fully differential folded-cascode OTA with its own reference and start-up, integrates on two 3.9 pF MIM capacitors, and steers one long-L NMOS tail between an injector pair draining from `ip` and `in` |
 | `cmloop` | `tp tn cm ibn vdd vss` | Senses the TIA outputs' common mode through an rppd divider against a quarter-size dark replica TIA, integrates on a 6 pF MIM capacitor, and sinks the bleed return through a fixed rppd and a trimmed NMOS |
-| `comparator` | `inp inn clk q vdd vss` | Clock buffer, modified StrongARM with a separate integrating input stage (double tail), kick compensation, NAND SR latch |
-| `bias` | `ipa ioc icm vdd vss` | Beta-multiplier constant-gm bias with start-up and cascoded outputs, 50, 20 and 10 uA at tt |
+| `comparator` | `inp inn clk q ibn vdd vss` | Clock buffer, resistively loaded preamplifier whose tail mirrors the current out of `ibn`, AC-coupled to a modified StrongARM with a separate integrating input stage (double tail), kick compensation, NAND SR latch |
+| `bias` | `ipa ioc icm icp vdd vss` | Beta-multiplier constant-gm bias with start-up and cascoded outputs, 50, 20, 10 and 20 uA at tt |
 | `core` | `inp inn fbp fbn ocp ocn rb cm op on ipa ioc icm vdd vss` | Two `tia`, `postamp`, `ocloop` and `cmloop`, drawn. `fbp`, `fbn` are the far ends of the feedback resistors, `ocp`, `ocn` the injector outputs and `rb`, `cm` the bleed return and the split-ratio loop's sink, which `yerdo_rx` joins |
 | `yerdo_rx` | `inp inn clk dout vdd vss` | `core`, `comparator` and `bias` |
 

@@ -2,18 +2,18 @@
 
 ## 1. Description
 
-YERDO receives 1 Gb/s NRZ data from a split photodetector and gives one retimed bit a clock cycle. It is built on IHP SG13G2 from sg13_lv MOS devices, rppd resistors and MIM capacitors, and runs from 1.08 to 1.32 V over -40 to 105 C. The two halves of the detector drive two matched inverter TIAs with rppd feedback, so the photocurrent arrives as a true differential signal and a tone on the supply or the ground reaches both TIAs alike. A two-stage resistively loaded post-amplifier follows. A double-tail StrongARM comparator with an SR latch decides on the rising edge of a 1 GHz clock, and a constant-gm bias with start-up and cascoded outputs feeds the post-amplifier and the loops.
+YERDO receives 1 Gb/s NRZ data from a split photodetector and gives one retimed bit a clock cycle. It is built on IHP SG13G2 from sg13_lv MOS devices, rppd resistors and MIM capacitors, and runs from 1.08 to 1.32 V over -40 to 105 C. The two halves of the detector drive two matched inverter TIAs with rppd feedback, so the photocurrent arrives as a true differential signal and a tone on the supply or the ground reaches both TIAs alike. A two-stage resistively loaded post-amplifier follows. In the comparator a resistively loaded preamplifier drives a double-tail StrongARM with an SR latch through series MIM capacitors, and the StrongARM decides on the rising edge of a 1 GHz clock. A constant-gm bias with start-up and cascoded outputs feeds the post-amplifier, the preamplifier and the loops.
 
-Two loops hold the front end's operating point. The offset loop senses the post-amplifier's outputs, integrates on two matched MIM capacitors in a fully differential OTA, and steers one tail current between two injectors, one on each TIA input. A tone carried by that tail current splits equally between the inputs, so the loop keeps the receiver differential down to 10 kHz. Its high-pass corner is given in section 3. The split-ratio loop holds the TIA outputs' common mode at its dark value when the detector's halves share the light unequally: it compares that common mode with a quarter-size replica TIA that sees no light and trims the current drawn through the TIAs' bleed resistors from their common return.
+Two loops hold the front end's operating point. The offset loop senses the post-amplifier's outputs, integrates on two matched MIM capacitors in a fully differential OTA, and steers one tail current between two injectors, one on each TIA input. A tone carried by that tail current splits equally between the inputs, so the loop keeps the receiver differential down to 10 kHz. Its high-pass corner is given in section 3. The comparator's coupling has a lower corner than the loop's, so it removes the preamplifier's own offset and whatever the loop leaves at the comparator's pins, and the StrongARM's offset is divided by the preamplifier's gain. The split-ratio loop holds the TIA outputs' common mode at its dark value when the detector's halves share the light unequally: it compares that common mode with a quarter-size replica TIA that sees no light and trims the current drawn through the TIAs' bleed resistors from their common return.
 
 ```
    PD half P --> inp --[TIA P]--+                              clk
-                                +--[PA1]--[PA2]-- op/on --[comparator + SR latch]--> dout
+                                +--[PA1]--[PA2]-- op/on --[preamp, AC coupling, StrongARM + SR latch]--> dout
    PD half N --> inn --[TIA N]--+                 |
                   ^   ^ bleeds                    |
                   |   +-- split-ratio loop (tp/tn common mode against a replica)
                   +------ offset loop (sense, integrate, steer one tail) <--+
-                          constant-gm bias with start-up --> PA tails, loops
+                          constant-gm bias with start-up --> PA tails, loops, preamp
 ```
 
 The core (both TIAs, the post-amplifier and both loops) is drawn and extracted. The comparator and the bias are schematics. A real-number SystemVerilog model of the whole receiver carries its gain, bandwidth, noise, offset and supply coupling, and gives Q and bathtub figures from long PRBS records.
@@ -37,7 +37,7 @@ The comparator's inputs (core outputs `op`, `on`) sit at 0.92 to 0.96 V over the
 
 ## 3. Electrical characteristics
 
-Every figure below comes from one sign-off run over the three corners: tt (tt MOS, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). Min and Max are taken over the corners and, where the row has mismatch samples, over 20 fixed-seed samples at each. Typ is the tt value, or the worst tt sample. The view is the netlist that the figure comes from. Receiver benches include the extracted core (capacitance only) with the comparator and bias as schematics, and the comparator and start-up benches use schematics alone. The supply tone and offset rows are held to the worst of 20 mismatch samples at each corner. Noise comes from `.noise` with the comparator in precharge, because ngspice has no periodic noise analysis.
+Every figure below comes from one sign-off run over the three corners: tt (tt MOS, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). Min and Max are taken over the corners and, where the row has mismatch samples, over 20 fixed-seed samples at each. Typ is the tt value, or the worst tt sample. The view is the netlist that the figure comes from. Receiver benches include the extracted core (capacitance only) with the comparator and bias as schematics. The offset and headroom benches build the receiver from the core's schematic leaves, and the comparator and start-up benches use schematics alone. The supply tone and offset rows are held to the worst of 20 mismatch samples at each corner. Noise comes from `.noise` with the comparator in precharge, because ngspice has no periodic noise analysis.
 
 The tables and curves of this datasheet are still those of commit ca215e5, before the steered offset loop, the split-ratio loop and the symmetric redraw, except where the text gives other figures. They are regenerated from the next complete run of both configurations.
 
@@ -78,7 +78,7 @@ Generated by `make datasheet` from signoff run signoff/yerdo.toml on commit ca21
 | Input-referred supply tone of a single-ended TIA with dummy over that of the split detector, AC at 100 MHz with the clock low, worse of dark and 5 uA mean | >= 20 | 33.8 | 33.8 | 34.4 | dB | extracted core | met |
 <!-- end generated -->
 
-The mean photocurrent in the pin table is the least range of the offset loop over the corners, both supply ends and ss at 105 C. Beyond it the loop's integrator runs to a rail and the threshold moves with the mean. Recovery from there is slow, because the OTA slews its integrating capacitors with tens of nA: once a mean beyond the range is removed, the residual stays above 5 uA for 145 us at tt (100 uA mean), 225 us at slow_cold (60 uA) and 70 us at fast_hot (150 uA). A step of 20 uA within the range settles to 0.5 uA in 16 us at slow_cold. These figures come from the design review's transient runs of the schematic (finding F1), not from a bench of the sign-off.
+The mean photocurrent in the pin table, 0 to 20 uA mean on each pin (40 uA summed), is the offset loop's least range (slow_cold), taken over the corners, both supply ends and ss at 105 C. Beyond it the loop's integrator runs to a rail and the threshold moves with the mean. Recovery from there is slow, because the OTA slews its integrating capacitors with tens of nA: once a mean beyond the range is removed, the residual stays above 5 uA for 145 us at tt (100 uA mean), 225 us at slow_cold (60 uA) and 70 us at fast_hot (150 uA). A step of 20 uA within the range settles to 0.5 uA in 16 us at slow_cold. These figures come from the design review's transient runs of the schematic (finding F1), not from a bench of the sign-off.
 
 ## 4. Typical curves
 
@@ -133,7 +133,7 @@ The drawn core's own run (`signoff run signoff/core.toml`, same commit) ended PA
 
 `model/yerdo_rx.sv` runs under Icarus Verilog (`-g2012`) with a fixed time step. The TIA is the second-order response of (A.1) in the appendix to chapter 3 of the thesis "Enhancing Performance of Analog Mixed Signal Circuits using Integrated Silicon-Photonics", followed by the two post-amplifier poles and the offset loop, which is an integrator with one filter pole. The input-referred noise has the density of (A.6), A + B f^2 + C f^4, shaped from one seeded white source. The supply tone, the residual offset and the comparator's threshold, aperture, kickback and clock-to-output delay complete it. The comparator's input noise (3.3 nV/rtHz averaged over the aperture) is an estimate from the thermal noise of its input pair, because ngspice gives no noise for a clocked circuit.
 
-The model bench fits these parameters at each corner to its own runs of the ac, noise, supply sweep, offset and comparator benches on the extracted core, with no mismatch. The supply coupling is the split detector's tone at 100 MHz from the small-signal sweep, which agreed with a transient with the clock running within 4 % over eight mismatch samples. At tt it also runs the transistor PRBS7 bench and compares the two noiseless eyes read over the same aperture. It then runs 2^15-1 PRBS records with noise at 10 and 5 uApp, whose Q at the best phase, bathtub opening at BER 1e-12 and the amplitude that gives BER 1e-12 are below.
+The model bench fits these parameters at each corner to its own runs of the ac, noise, supply sweep, offset and comparator benches, with no mismatch. The offset bench builds the receiver from the core's schematic leaves, and the others include the extracted core. The supply coupling is the split detector's tone at 100 MHz from the small-signal sweep, which agreed with a transient with the clock running within 4 % over eight mismatch samples. At tt it also runs the transistor PRBS7 bench and compares the two noiseless eyes read over the same aperture. It then runs 2^15-1 PRBS records with noise at 10 and 5 uApp, whose Q at the best phase, bathtub opening at BER 1e-12 and the amplitude that gives BER 1e-12 are below.
 
 <!-- generated: model -->
 Generated by `make datasheet` from signoff run signoff/yerdo.toml on commit ca215e5.
