@@ -66,7 +66,7 @@ foreach mean 5 20
       end
       echo "state mean_ua $mean ratio $ratio"
 
-      foreach dev xcore.xpa.xt1 xcore.xpa.xt2 xcore.xpa.xm1a xcore.xpa.xm1b xcore.xpa.xm2a xcore.xpa.xm2b xcore.xoc.xtl xcore.xoc.xjp xcore.xoc.xjn xcore.xoc.xto xcore.xoc.xoa xcore.xoc.xob xcore.xoc.xla xcore.xoc.xlb xcore.xoc.xqa xcore.xoc.xqb xcore.xoc.xka xcore.xoc.xkb xcore.xoc.xss xcore.xoc.xmo xcore.xoc.xmq xcore.xcm.xst xcore.xcm.xsr xcore.xcm.xnt xcore.xcm.xnb xbias.xm2 xbias.xm2c xbias.xmcn
+      foreach dev xcore.xpa.xt1 xcore.xpa.xt2 xcore.xpa.xm1a xcore.xpa.xm1b xcore.xpa.xm2a xcore.xpa.xm2b xcore.xoc.xtl xcore.xoc.xjp xcore.xoc.xjn xcore.xoc.xto xcore.xoc.xoa xcore.xoc.xob xcore.xoc.xla xcore.xoc.xlb xcore.xoc.xqa xcore.xoc.xqb xcore.xoc.xka xcore.xoc.xkb xcore.xoc.xss xcore.xoc.xmo xcore.xoc.xmq xcore.xcm.xst xcore.xcm.xsr xcore.xcm.xnt xcore.xcm.xnb xcmp.xpt xcmp.xp1 xcmp.xp2 xcmp.xpm xbias.xm2 xbias.xm2c xbias.xmcn
         set vds = @n.xdut.{$dev}.nsg13_lv_nmos[vds]
         set vsat = @n.xdut.{$dev}.nsg13_lv_nmos[vdss]
         let m = 1000*(abs($vds) - abs($vsat))
@@ -76,7 +76,7 @@ foreach mean 5 20
         end
       end
 
-      foreach dev xcore.xoc.xfa xcore.xoc.xfb xcore.xoc.xca xcore.xoc.xcb xcore.xoc.xpn xcore.xoc.xpk xcore.xoc.xpt xcore.xoc.xmr xcore.xoc.xku xcore.xoc.xct xcore.xoc.xcx xcore.xoc.xcr xcore.xcm.xpt xcore.xcm.xpg xcore.xcm.xpa xcore.xcm.xpb xbias.xm3 xbias.xncp xbias.xmpa xbias.xmoc xbias.xmcm xbias.xcpa xbias.xcoc xbias.xccm
+      foreach dev xcore.xoc.xfa xcore.xoc.xfb xcore.xoc.xca xcore.xoc.xcb xcore.xoc.xpn xcore.xoc.xpk xcore.xoc.xpt xcore.xoc.xmr xcore.xoc.xku xcore.xoc.xct xcore.xoc.xcx xcore.xoc.xcr xcore.xcm.xpt xcore.xcm.xpg xcore.xcm.xpa xcore.xcm.xpb xcmp.xq1 xcmp.xq2 xbias.xm3 xbias.xncp xbias.xmpa xbias.xmoc xbias.xmcm xbias.xmpp xbias.xcpa xbias.xcoc xbias.xccm xbias.xcpp
         set vds = @n.xdut.{$dev}.nsg13_lv_pmos[vds]
         set vsat = @n.xdut.{$dev}.nsg13_lv_pmos[vdss]
         let m = 1000*(abs($vds) - abs($vsat))

@@ -17,8 +17,8 @@ xb4n  ckk   ckb   vss   vss   sg13_lv_nmos  w=0.7u   l=0.13u  ng=1
 xb4p  ckk   ckb   vdd   vdd   sg13_lv_pmos  w=1.4u   l=0.13u  ng=1
 
 * preamplifier tail, 40 times ibn
-xpd   ibn   ibn   vss   vss   sg13_lv_nmos  w=2u     l=1u     ng=1  $ 20 uA at tt
-xpt   pt    ibn   vss   vss   sg13_lv_nmos  w=80u    l=1u     ng=40 $ 0.72 mA at tt, 0.39 mA at slow_cold
+xpd   ibn   ibn   vss   vss   sg13_lv_nmos  w=10u    l=0.5u   ng=2  $ 20 uA at tt
+xpt   pt    ibn   vss   vss   sg13_lv_nmos  w=400u   l=0.5u   ng=80 $ wide for Vdsat at ff, 1.08 V, 105 C
 
 * preamplifier pair and loads
 * The load's drop must equal the post-amplifier's, so that the integrator
@@ -29,10 +29,10 @@ xp1   an    inp   pt    vss   sg13_lv_nmos  w=24u    l=0.13u  ng=6  $ least L fo
 xp2   ap    inn   pt    vss   sg13_lv_nmos  w=24u    l=0.13u  ng=6
 xl1   vdd   an    vss         rppd          w=1u     l=5.7u         $ about 1.5 kohm
 xl2   vdd   ap    vss         rppd          w=1u     l=5.7u
-xpm   pq    ibn   vss   vss   sg13_lv_nmos  w=2u     l=1u     ng=1  $ one ibn into the PMOS diode
-xpq   pq    pq    vdd   vdd   sg13_lv_pmos  w=2u     l=0.5u   ng=1
-xq1   an    pq    vdd   vdd   sg13_lv_pmos  w=20u    l=0.5u   ng=4  $ 10 ibn, about half a side
-xq2   ap    pq    vdd   vdd   sg13_lv_pmos  w=20u    l=0.5u   ng=4
+xpm   pq    ibn   vss   vss   sg13_lv_nmos  w=10u    l=0.5u   ng=2  $ one ibn into the PMOS diode
+xpq   pq    pq    vdd   vdd   sg13_lv_pmos  w=4u     l=0.3u   ng=1
+xq1   an    pq    vdd   vdd   sg13_lv_pmos  w=40u    l=0.3u   ng=8  $ 10 ibn, about half a side, short for Vdsat
+xq2   ap    pq    vdd   vdd   sg13_lv_pmos  w=40u    l=0.3u   ng=8
 
 * preamplifier Miller neutralisers
 xn1   ap    inp   ap    vss   sg13_lv_nmos  w=12u    l=0.13u  ng=3  $ half of xp1, cancels its Cgd
