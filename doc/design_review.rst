@@ -283,7 +283,7 @@ The table gives each finding's failing case, its severity, the fix, the test or 
 2. Departures from the plan
 ===========================
 
-The circuits of this round depart from the plan in the eight places D1 to D8 listed below. One reviewer, given only the specification and the plan, read each of them and worked concrete cases through it on the schematic (scratch decks outside the project) before it landed. One bench departs from the plan too (D9). It was read by a second reviewer, given the specification, the plan and the bench, after it had been committed and while the closing run was under way, by hand analysis without simulation. The table gives each departure, the reviewer's cases and what came of them.
+The circuits of this round depart from the plan in the eight places D1 to D8 listed below. One reviewer, given only the specification and the plan, read each of them and worked concrete cases through it on the schematic (scratch decks outside the project) before it landed. One bench departs from the plan too (D9). It was read by a second reviewer, given the specification, the plan and the bench, after it had been committed and while the closing run was under way, by hand analysis without simulation. The comparator's AC-coupled preamplifier (D10) was read by a third reviewer, given the specification, the plan and the circuit, who simulated its cases on a copy of the first cut. The table gives each departure, the reviewer's cases and what came of them.
 
 .. list-table::
    :header-rows: 1
@@ -329,6 +329,11 @@ The circuits of this round depart from the plan in the eight places D1 to D8 lis
      - The supply bench is an AC analysis at 100 MHz with the clock held low and held high, dark and at the 5 uA mean, the worst of the four printed, in place of a transient with the clock running. The transient cost about 100 s a sample on the drawn core.
      - Over eight mismatch samples at the three corners the transient and the clock-low AC figures agreed within 4 % (0.0603 against 0.0580 uApp at slow_cold sample 18, the largest difference; 0.1611 against 0.1607 at slow_cold sample 3). The reviewer estimated by hand, against the 1 uApp limit: the kick charge's vdd dependence and the comparator load's clock dependence under 0.01 uApp, since the kick charge returns each cycle and the nodes settle within each phase (90 ps against 500 ps); the 50 mVpp tone's nonlinearity under 0.05 uApp; and one case that AC cannot see, a sample whose offset at the comparator is below the tone's peak there, so that its decisions and their kick toggle at 100 MHz, 0.1 to 0.2 uApp. The eight samples compared do not cover that case.
      - Sound with conditions: the worst figure (about 0.16 uApp) plus the toggling case stays under 1 uApp. Of the reviewer's conditions, the transient form is kept as bench ``supply_tran`` (``make supply-tran``) but was not run in full in this round; the clock-low figure against ``supply_sweep``'s 100 MHz value is the same within 0.01 % over all 60 samples, and the clock-high figure is at most 1.8 % above the clock-low one; a failed ``op`` or ``ac`` inside the bench is not yet made to void its figure beyond signoff's own note on transient fallbacks; and the plan's bench table still names a transient.
+
+   * - D10
+     - Preamplifier AC-coupled to the StrongARM's pair, fed by a fourth bias output.
+     - Tail 119 mV out of saturation at ff, 1.08 V, 105 C, unread by the headroom bench; 1.41 mW against the 0.3 mW budget.
+     - Tail resized and read (20.6 mV); power kept, within the 10 mW row.
 
 The reviewer's findings against the whole of the revised circuits, and those of later runs, are listed below.
 

@@ -147,3 +147,8 @@ These come from DRC, LVS and extraction of the redrawn core and from the supply_
 
 ## 31. A floating dummy in the drawn core
 The sink reference row of the loops' singles is placed rightward from x = 31 um, and its last dummy (NMOS 3.75/2 um) stood beyond the end of the vss bar, at 57 to 61 um. Its gate and both ends were joined to each other but to nothing else, so only wiring capacitance held the net. At ff, 1.32 V and -40 C with bcs passives the receiver then had no operating point: gmin and source stepping failed and the transient operating point stopped with a timestep too small (ac bench, extracted core). The sign-off corners do not include that point. Fix: the vss bar runs on under the dummy, and row zt_ff_cold holds the receiver's transimpedance there (83.1 dBohm, signoff sim ac at fast_hot with temp -40).
+
+## 32. Residual offset set by the comparator, outside the loop
+The offset loop senses op/on, ahead of the comparator, so it cancels the front end's offset and leaves the comparator's. That offset, about 3 mV sigma from an integrating pair of 1.9 mV and latch devices that add as much, reached the input through the mid-band transimpedance of 12 to 15 kohm. The offset bench ran on the extracted core with a 47 nA step and gave 0.492 uA worst (slow_cold sample 12), within a step of the limit. On schematic transistors, as the specification asks, and bisected to 4.7 nA, the row missed at 0.731 uA (fast_hot sample 9, where the comparator needs 10.7 mV), 0.680 uA at slow_cold and 0.605 uA at tt (offset bench, 20 samples a corner, commit e07b35e). A larger pair cannot mend this, because the pair's gate capacitance loads the post-amplifier's output and the area for 1 mV sigma would cost several hundred MHz of bandwidth.
+
+Fix: a resistively loaded preamplifier ahead of the StrongARM, AC-coupled to its pair through 1.2 pF MIM capacitors whose corner (41 to 117 kHz) lies below the loop's. The preamplifier's own offset and any DC left at op/on never reach the pair, and its gain of 3.4 to 4.3 divides the StrongARM's offset, so the pair could shrink to a quarter of its area. The first cut's tail lay 119 mV short of saturation at ff, 1.08 V and 105 C, which the headroom bench did not see because it read no comparator device. The tail is now wider and shorter and the bench reads the comparator's devices. The row is met at 0.305 uA worst (slow_cold sample 9) and the comparator's offset in place at 3.98 mV (offset bench, 20 samples a corner, commit cbcedce). The preamplifier also isolates the pins from the StrongARM's kick (7.5 mV at tt, from 44.5) and raises the StrongARM's overdrive (352 ps at tt, from 475), and the comparator draws 1.47 mW at tt, about 1.1 mW more than before.
