@@ -42,6 +42,6 @@ The least margins lie at ss_passives_fast, the slow transistors with fast passiv
 
 Two rows of the core miss at ss_passives_fast, the transimpedance (79.38 against 80 dBohm) and the headroom at 1.08 V (-26.4 mV at the offset loop's OTA cascode, and -66.5 mV at the bias's M2 cascode at 105 C). Both stand in the pending list as `crossing_zt_ss_passives_fast` and `crossing_headroom_ss_passives_fast`, and neither is mended in this round. The comparator decides every +/-2 mV input at each crossing. Its clock-to-output delay exceeds its 400 ps row at ff_hot_low, ss_hot_low and ss_passives_fast, as it does at slow_cold, where that row is already open.
 
-## 4. Receiver at ss_hot_low
+## 4. Receiver at the crossings with the least margins
 
-The whole receiver decides at ss_hot_low. The PRBS bench there (`signoff sim crossings/crossings.toml prbs --corner ss_hot_low --at ipp_ua=10`, commit 9981aa8) gives 0 errors over 127 bits at 10 uApp with the supply tone, an eye of 111 mV over the aperture and 1.45 mW. The receiver's op/on common mode there is 0.808 V, while the comparator bench's fit puts its inputs at 0.75 V. The comparator therefore keeps its decisions at its real input level but has less than 60 mV of common-mode margin at this crossing, which is the case listed.
+The whole receiver decides at ss_hot_low and at ss_passives_fast. The PRBS bench at both (`signoff sim crossings/crossings.toml prbs --corner ss_hot_low,ss_passives_fast --at ipp_ua=10 --at imean_ua=0`, commit cbcedce) gives 0 errors over 127 bits at 10 uApp with the supply tone. The eye over the aperture is 139.5 mV at ss_hot_low (2.54 mW) and 84.2 mV at ss_passives_fast (1.65 mW). The same bench also ran each of them with the light split 0.3 and 0.7 and at -40 C and 105 C, and every run gave 0 errors.
