@@ -4,7 +4,7 @@ YERDO design review table
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and were given only the specification, its locked limits and the plan (R1 to R8). A second reading of the plan added cases S1 and S2, which concern the drawn core. The first transistor cut was then read and simulated (R9 to R14), one reviewer read the revision that followed (R15 to R19), and one more reviewer, given only the specification and this round's plan, worked concrete cases through it (R20 to R23). A fourth reading of the landed design found the supply and power-up cases R24 to R36, and one reviewer's reading of the revised plan added R37 to R41. Each finding came with a failing case worked by hand or against the kit's models, and each is covered by a bench or run of this project. Where this round's circuits depart from the plan, section 2 lists the departures and the findings of the reviewer who read them.
 
-Status figures come from ``signoff run signoff/yerdo.toml`` on commit 1daa5b0, the closing CI run of this round, with the core extracted and the comparator and bias from their schematics, unless another run is named.
+Status figures come from ``signoff run signoff/yerdo.toml`` in ``.ci/run`` on a clean clone of commit 30eb610 with an empty HOME, with the core extracted (the offset and headroom benches on the core's schematic leaves) and the comparator and bias from their schematics, unless another run is named.
 
 1. Findings
 ===========
@@ -26,7 +26,7 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - Blocks bandwidth at every corner.
      - L chosen by (A.4) at slow_cold with the sized devices' own Cgg and Cgd: 0.2 um.
      - Bench ``devices`` (threshold, gm/Id, fT against L); bench ``tia`` (A*fa, Rf_max, f3dB); row ``bw`` at slow_cold.
-     - Closed: at slow_cold the tia bench gives f3dB 0.92 GHz and Rf_max 4.5 kohm against Rf 2.9 kohm (schematic, 3da0084); row bw 673.5 MHz at slow_cold on the redrawn extracted core.
+     - Closed: at slow_cold the tia bench gives f3dB 0.92 GHz and Rf_max 4.5 kohm against Rf 2.9 kohm (schematic, 3da0084); row bw 699.9 MHz at slow_cold on the redrawn extracted core.
    * - R2
      - The TIA budget left out the inverter's Cgg and the Cgd across Rf; a 1.2 mA inverter at 0.13 um gives 0.45 to 0.77 GHz.
      - Blocks bandwidth.
@@ -44,7 +44,7 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - Blocks transimpedance, bandwidth and the supply row.
      - The TIA output is lifted about 0.15 V by a bleed resistor at each TIA input; PA1's pair uses L = 0.5 um; tails are wide for low Vdsat.
      - Bench ``headroom`` (Vds - Vdsat of every tail, pair and mirror output) at 1.08 V and 1.32 V at each corner, project row ``headroom``.
-     - Closed: the headroom row is met at every corner and both supply ends, 9.9 mV worst (fast_hot at 1.08 V), at 20 uA with split ratios 0.3, 0.5 and 0.7 too; 12.0 mV at ss, 1.08 V, 105 C (row headroom_hot).
+     - Closed: the headroom row is met at every corner and both supply ends, 9.9 mV worst (fast_hot at 1.08 V), at 20 uA with split ratios 0.3, 0.5 and 0.7 too; 12.1 mV at ss, 1.08 V, 105 C (row headroom_hot).
    * - R5
      - Fourier gives the tone's peak amplitude, so a true 1.8 uApp would print 0.9 and pass.
      - Blocks the supply row.
@@ -56,19 +56,19 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - Hides a supply row failure.
      - The supply bench runs dark and at the mean and prints the worse. The injectors are one NMOS pair on a common long-L tail, whose gates the two integrator outputs drive, so a tone on the tail current splits by the pair's current ratio; the tail's gate is filtered and the bias outputs are cascoded to keep that tone small.
      - Row ``supply_tone``, both states.
-     - Closed: worst of both states, both clock states and 20 samples is 0.161 uApp (slow_cold sample 3). The bench is now an AC analysis at 100 MHz with the clock held low and held high (D9), which agreed with the transient within 4 % over eight samples.
+     - Closed: worst of both states, both clock states and 20 samples is 0.194 uApp (slow_cold sample 3). The bench is now an AC analysis at 100 MHz with the clock held low and held high (D9), which agreed with the transient within 4 % over eight samples.
    * - R7
      - The offset row ignores the comparator: 8 mV over 20 kohm adds 0.4 uA that the bench would not print.
      - Under-reports offset.
      - The offset bench adds the offset of a second comparator, ramped slowly at its pins in the same sample, and prints both parts.
      - Row ``offset``; project row ``comparator_offset``.
-     - Closed for the receiver's rows, met at 0.492 uA worst (slow_cold sample 12), within the bench's 47 nA step of the limit; the comparator's own row stays open at 5.54 mV (fast_hot sample 4). Pending.
+     - Closed: on schematic transistors, bisected to 4.7 nA, the row is met at 0.305 uA worst of 60 (slow_cold sample 9), and the comparator's own row at 3.98 mV, since its preamplifier is AC-coupled to the StrongARM (D10, failure note 32).
    * - R8
      - "Below half the design current" lies within the corners' own spread, so a start-up that never releases passes at fast_hot.
      - Verification hole.
      - Settling to within 2 % of the same corner's operating point, solved from the started state, with the start-up device below 1 % of the core current, timed from the ramp's end.
      - Row ``bias_startup``; planted fault ``bias_startup_stuck`` (start-up sense gate on the wrong node).
-     - Closed: settling 1.15 us worst (slow_cold, 10 ns ramp); the planted fault turns the row into a failure (faults check passed).
+     - Closed: settling 1.37 us worst (slow_cold, 10 ns ramp); the planted fault turns the row into a failure (faults check passed).
    * - R9
      - A flat extracted core cannot be broken inside, so a stability bench that writes the core out again from its leaves keeps simulating the schematic once the core is drawn.
      - Blocks the TIA and offset loop stability rows on the drawn core.
@@ -80,37 +80,37 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - Blocks the offset row inside the supply range.
      - The OTA gets its own weak-inversion reference, and project rows hold the loop gain at both supply ends and the offset at fast_hot and 1.08 V.
      - Project rows ``oc_loop_gain`` (bench ``stability``, at 1.08 V and 1.32 V) and ``offset_low_supply`` (bench ``offset``, 20 samples).
-     - Closed: loop gain 20243 worst (slow_cold, 1.08 V); offset 0.445 uA (sample 12) worst of 20 at fast_hot and 1.08 V.
+     - Closed: loop gain 20244 worst (slow_cold, 1.08 V); offset 0.253 uA (sample 9) worst of 20 at fast_hot and 1.08 V.
    * - R11
      - The sense dividers halve a 1 V common mode, so a 1 % ratio mismatch leaves 5 mV at the sense pair and 10 mV at op/on.
      - Blocks the offset row.
      - No resistive divider in the sense path; an OTA that takes the outputs' own common mode; DC loop gain of at least 200.
      - Row ``offset``; project row ``oc_loop_gain``.
-     - Closed: the row offset is met at 0.492 uA (slow_cold sample 12), within the bench's 47 nA step of the 0.5 uA limit, worst of 60 samples, most of it the comparator's.
+     - Closed: the row offset is met at 0.305 uA (slow_cold sample 9), worst of 60 samples on schematic transistors.
    * - R12
      - The comparator's offset was ramped at vdd - 0.2 V, away from the real op/on common mode, and in one direction only, which carries up to 1.9 mV of hysteresis.
      - Misleads the offset row.
      - The offset is taken on the receiver's own comparator, in place at its own common mode, as the midpoint of thresholds approached from a 0 and from a 1.
      - Bench ``offset``; row ``offset``; project row ``comparator_offset``.
-     - Closed for the measurement; the comparator row stays open at 5.54 mV (fast_hot sample 4) worst of 60 against 5 mV. Pending.
+     - Closed: the comparator row is met at 3.98 mV (slow_cold sample 9) worst of 60 against 5 mV.
    * - R13
      - The tail node starts each evaluation at 0 V, so the op/on common mode drops 110 mV during integration and the differential falls by a third; the eye was read at the clock edge.
      - Eye about 30 % optimistic.
      - The eye is read over the comparator's aperture and the clock is placed by it; the common-mode kick is cut in the comparator.
      - Bench ``prbs`` (``eye_mv`` over the aperture); bench ``comparator`` (``kick_mv``), project row ``comparator_kick``.
-     - Open: the eye is read over 20 to 120 ps after the clock edge (108.6 mV at tt); the kick fell from 167 to 44.5 mV at tt but stays above 30 mV (55.9 mV at fast_hot). Pending. The model's eye is compared with this transistor eye over the same aperture (row ``model_eye``), and the model carries the differential kickback that the comparator bench records (failure note 20).
+     - Closed: the eye is read over 20 to 120 ps after the clock edge (142.1 mV at tt); the preamplifier keeps the kick at the pins to 7.5 mV worst (tt). The model's eye is compared with this transistor eye over the same aperture (row ``model_eye``), and the model carries the differential kickback that the comparator bench records (failure note 20).
    * - R14
      - At slow_cold 26 to 32 mV of the previous decision is left on dp and dn at the next edge, and the latch output is still at 0.37 V 800 ps after it.
      - Risk of bit errors from a memory of the previous bit.
      - Complete reset of the integrator and latch before the next edge.
      - Bench ``comparator`` with a repeated and an alternating 2 mV pattern (``carry_mv``), project row ``comparator_carry``.
-     - Closed: carried-over differential 0.137 mV worst (slow_cold).
+     - Closed: carried-over differential 0.166 mV worst (slow_cold).
    * - R15
      - Without the divider a PMOS-loaded five-transistor OTA has 39 mV of pair Vds and a gain of 3.9 at slow_cold and 1.08 V.
      - Blocks the loop gain and offset rows.
      - A folded-cascode OTA whose fold node is biased from a replica of the pair's source, with PMOS cascodes.
      - Project rows ``oc_loop_gain`` and ``headroom`` (fold and cascode devices included).
-     - Closed: the least Vds - Vdsat of the receiver is 9.9 mV (fast_hot at 1.08 V), fold, cascode, injector and trim devices included.
+     - Closed: the least Vds - Vdsat of the receiver is 9.9 mV (fast_hot at 1.08 V), fold, cascode, injector, trim and comparator preamplifier devices included.
    * - R16
      - Dropping the divider doubles the sense gain and the high-pass corner (675 kHz would become 1350 kHz at fast_hot).
      - Blocks the high-pass corner row.
@@ -122,7 +122,7 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - A loop-gain row that can never pass, or reads the wrong thing.
      - The offset loop's sweep starts at 0.1 Hz and its gain is read at 1 Hz.
      - Bench ``stability`` (``oc_t0``); project row ``oc_loop_gain``.
-     - Closed: the gain at 1 Hz reads 20243 to 52600 over the corners and supply ends.
+     - Closed: the gain at 1 Hz reads 20244 to 52599 over the corners and supply ends.
    * - R18
      - Device probes such as @n.xdut.xcore.xpa.xt1 fail on the extracted core and void the run; sizing benches instantiate leaves that are no longer listed.
      - Fails CI once the core is drawn.
@@ -134,19 +134,19 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - CI over its time aim.
      - Thresholds by bisection with alterparam and reset, each trial after strong bits of the opposite sign; the comparator bench has no offset ramp.
      - Bench ``offset``; CPU time of each bench in the CI run.
-     - Closed: five transient runs of 7 ns a sample, each trying the step from both directions. The offset bench remains the longest of the run (223 CPU-minutes for 80 runs of up to 239 s each in the closing run).
+     - Closed: nine transient runs of 7 ns a sample, each trying the step from both directions, on the schematic receiver. The bench took 59 CPU-minutes for 80 runs of up to 67 s each, second to prbs (121 CPU-minutes).
    * - R20
      - The folded-cascode OTA's gain is set by its NMOS mirror, whose gm/gds is 72 at most (ss, -40 C), so the loop gain falls to 10 to 15 at ff, 105 C and 1.08 V, where the OTA output sits within 0.13 V of vss.
      - Blocks the loop-gain row and nearly the offset row at that corner.
      - A cascoded NMOS mirror whose cascode gate comes from a replica of the mirror branch.
      - Project rows ``oc_loop_gain`` and ``headroom``.
-     - Closed: loop gain 20243 worst (slow_cold, 1.08 V); headroom 9.9 mV worst.
+     - Closed: loop gain 20244 worst (slow_cold, 1.08 V); headroom 9.9 mV worst.
    * - R21
      - With the clock held low the comparator's input pair is off and loads the post-amplifier with about 15 fF instead of 55 to 90 fF, so the ac bench reads about 50 MHz high at slow_cold.
      - Would pass a missed bandwidth row.
      - The ac bench runs with the clock held low and held high and keeps the worse figure.
      - Rows ``bw``, ``zt_10mhz``.
-     - Closed: 673.5 MHz with the clock low and 695.7 MHz with it high at slow_cold; the worse is the row's figure.
+     - Closed: 699.9 MHz with the clock low and with it high at slow_cold, since the preamplifier's input no longer changes with the clock; the worse is the row's figure.
    * - R22
      - A loop break with one source pair breaks only one injector, so the other closes the loop around it; a bench current in place of the bias block ignores its spread over corners; only one TIA was measured.
      - Misreads the loop rows.
@@ -158,7 +158,7 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - CI time.
      - Faults aimed at short checks (bias start-up, LVS of the core); transient steps of 10 ps.
      - CPU time of each bench in the CI run.
-     - Open: the closing CI run on a clean clone of commit 1daa5b0 with an empty HOME passed the core's configuration and had used 556 CPU-minutes of the receiver's run after 80 minutes on 8 cores, with the split PRBS and power-up runs still to finish and the planted model fault to rerun the model bench. The whole run is estimated at 110 to 120 minutes, and at about 95 minutes on the next commit, whose capacitor fault is caught by row oc_corner, against the 30 minutes planned. Each receiver transient evaluates the extracted core's 406 finger devices at every time point, and the tried remedies are in failure note 29.
+     - Open: ``.ci/run`` on a clean clone of commit 30eb610 with an empty HOME took 42 minutes on 8 cores (about 300 CPU-minutes of receiver benches, prbs 121, offset 59, supply 46), against the 30 minutes planned. Each receiver transient evaluates the extracted core's finger devices at every time point, and the tried remedies are in failure note 29.
    * - S1
      - Once the core is drawn, ``ac``, ``noise`` and ``prbs`` could still run on the schematic, whose wire loads are gone, and pass a bandwidth that the extracted core misses (630 MHz becoming about 595 MHz with 40 fF more at PA1's output).
      - Would pass a missed row.
@@ -170,19 +170,19 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - Would hide a supply row failure.
      - The core schematic that ``supply`` and ``offset`` simulate keeps its estimated wire loads; only the netlist for LVS omits them.
      - The drawn core and its configuration.
-     - Closed another way: ``supply`` and ``offset`` also simulate the extracted core, whose wiring capacitance replaces the estimates; the schematic keeps no wire loads, so it is also the LVS netlist.
+     - Closed another way: ``supply`` simulates the extracted core, whose wiring capacitance replaces the estimates; the schematic keeps no wire loads, so it is also the LVS netlist. ``offset`` builds the receiver from the schematic leaves, without wire loads, because the specification holds the offset on schematic transistors.
    * - R24
      - The offset loop was single-sided: a fixed injector on a filtered copy of the bias gate carried the bias's supply tone into one TIA input, so from 10 kHz to 3 MHz a 50 mVpp tone referred to 0.65 to 0.93 uApp, no better than a single-ended TIA with a dummy.
      - Defeats the receiver's purpose below a few MHz.
      - A fully differential integrator steers one tail between two injectors, one on each TIA input, so a supply-borne tail current splits equally; the bias outputs are cascoded.
      - Bench ``supply_sweep`` from 10 kHz to 1 GHz on vdd and on vss, project rows ``supply_band_vdd``, ``supply_band_vss`` and ``supply_wide`` (20 samples a corner), ``split_rejection`` at 40 dB.
-     - Closed: over 60 samples the worst tone from 10 kHz to 10 MHz is 0.169 uApp on vdd and on vss (slow_cold sample 3), and from 10 kHz to 1 GHz 0.952 uApp (slow_cold sample 18); split rejection 40.4 dB at slow_cold, 46.8 dB at tt and 49.8 dB at fast_hot. On the schematic the wide row missed (1.61 uApp, failure note 28); the extracted core draws each finger's mismatch apart, which averages the length mismatch that one multi-finger device draws once.
+     - Closed: over 60 samples the worst tone from 10 kHz to 10 MHz is 0.199 uApp on vdd and on vss (slow_cold sample 3), and from 10 kHz to 1 GHz 0.944 uApp (slow_cold sample 18); split rejection 40.4 dB at slow_cold, 46.8 dB at tt and 49.7 dB at fast_hot. On the schematic the wide row missed (1.61 uApp, failure note 28); the extracted core draws each finger's mismatch apart, which averages the length mismatch that one multi-finger device draws once.
    * - R25
      - The first drawing mirrored its devices but not its routing (``op`` to ``ocp`` 2.63 fF against ``on`` to ``ocn`` 1.00 fF), so split rejection fell from 42.5 dB on the schematic to 33.8 dB extracted and the 1 GHz tone rose from 0.039 to 0.58 uApp; the bandwidth leaned on the ``op`` to ``ocp`` coupling.
      - Blocks the wide-band supply rows, thins the bandwidth margin.
      - The core redrawn as one half placed mirrored, with one crossover on the axis for each crossed track pair, shields between input and output tracks and dummies at row ends.
      - Rows ``split_rejection``, ``supply_wide``, ``bw``; planted layout fault ``core_injector_beside_op`` (the P injector track moved beside ``op``), which ``split_rejection`` catches.
-     - Closed: split rejection 40.4 dB worst on the redrawn core against 33.8 dB on the first drawing; row supply_wide met at 0.952 uApp; the planted fault takes split rejection to 33.4 dB at slow_cold (36.1 dB at tt, 36.4 dB at fast_hot) and the faults check catches it.
+     - Closed: split rejection 40.4 dB worst on the redrawn core against 33.8 dB on the first drawing; row supply_wide met at 0.944 uApp; the planted fault takes split rejection to 33.4 dB at slow_cold (36.4 dB at most elsewhere) and the faults check catches it.
    * - R26
      - One vdd and one vss pin at one corner and 0.3 um straps dropped 42 to 45 mV on vdd and 24 to 26 mV on vss at the TIAs at fast_hot, against a 32 mV headroom margin.
      - Eats the headroom margin.
@@ -194,19 +194,19 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - A gate-driver link reads it as a command.
      - The OTA reference has its own start-up, which adds taps beside the reference tap until the NMOS reference conducts and then lets go (D1); the common-mode capacitors return to a replica level and the split-ratio loop's integrator to the trim reference, so both integrators start near their working level.
      - Bench ``powerup``, project row ``powerup`` (10 us at every corner).
-     - Closed: op - on settles within 5 mV 3.26 us after the ramp at tt, 6.39 us at slow_cold and 2.24 us at fast_hot, the later of the dark and 5 uA states (powerup bench by signoff sim on commit 88b1619, the closing run having not reached the bench when this record was written).
+     - Closed: op - on settles within 5 mV 3.34 us after the ramp at tt, 6.54 us at slow_cold and 2.28 us at fast_hot, the later of the dark and 5 uA states.
    * - R28
      - At ss, 1.08 V and 105 C, with its inputs at the receiver's own common mode, the comparator makes 12 wrong decisions of 12 at +/-2 mV.
      - Blocks the comparator rows at the slow-hot point.
      - A comparator whose input devices release when it decides (R29).
      - Comparator rows at the slow-hot point.
-     - Open: the comparator is replaced after this round; ``crossing_comparator_ss_hot_low`` stays in the pending list.
+     - Closed: with the preamplifier setting the StrongARM's common mode, the comparator makes no wrong decision at ss, 1.08 V, 105 C (make crossings on commit cbcedce, 552 ps).
    * - R29
      - The comparator's charge-limited tail keeps its latch inputs on, so its integrator gain is 5 to 6, clock to output 475 ps at tt and offset about 2.6 mV sigma; its schematic has no wire loads.
      - Blocks four comparator rows.
      - A StrongARM whose input devices release, or a preamplifier ahead, drawn with its own configuration.
      - Comparator rows; a ``comparator`` configuration of kind analog.
-     - Open: the next round; the four comparator rows stay pending.
+     - Partly: the preamplifier ahead (D10) meets the offset and kick rows (3.98 and 7.5 mV); the delay rows stay pending (352 ps at tt, 515 ps at slow_cold), and the comparator is not drawn yet.
    * - R30
      - The model's Q is the same for every shift of the samples, so it cannot see offset.
      - The model's Q row passes an offset that closes the eye.
@@ -248,19 +248,19 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - Blocks the split-ratio mode.
      - A split-ratio loop senses the TIA outputs' common mode through dividers against a quarter-size dark replica, integrates, and sets the bleed current of both TIA inputs through a trim device at their common return (D5 to D8).
      - Bench ``split`` (rows ``split_cm``, ``split_cm_50ua``), rows ``split_prbs`` and ``split_prbs_hot``, ``split_stability``, ``split_loop_gain``, ``headroom`` at both ratios.
-     - Closed: the common mode moves 0.30 mV worst at 20 uA (fast_hot) and 0.92 mV at 50 uA; PRBS7 at 24 uApp with the tone gives 0 errors at both ratios at every corner and at ss, 1.08 V, 105 C (eyes of 193 mV or more); phase margin 90.8 deg worst and gain at 1 Hz 36.8 worst (fast_hot); headroom at both ratios within the row's 9.9 mV worst.
+     - Closed: the common mode moves 0.30 mV worst at 20 uA (fast_hot) and 0.92 mV at 50 uA; PRBS7 at 24 uApp with the tone gives 0 errors at both ratios at every corner and at ss, 1.08 V, 105 C (eyes of 246 mV or more); phase margin 90.8 deg worst and gain at 1 Hz 36.8 worst (fast_hot); headroom at both ratios within the row's 9.9 mV worst.
    * - R37
      - A degenerated pair on a cascoded NMOS tail needs about 0.55 V under a TIA input that sits at 0.455 V at the low supply.
      - Blocks the loop in the dark.
      - One long-L NMOS tail (120/2 um) with an undegenerated NMOS injector pair (16/0.5 um), its tail node held at the tail's own Vgs by the OTA's common-mode loop (D3).
      - Rows ``headroom`` at both supply ends and ``headroom_hot``.
-     - Closed: headroom 9.9 mV worst at both supply ends (fast_hot at 1.08 V) and 12.0 mV at ss, 1.08 V, 105 C, the tail and the injectors included.
+     - Closed: headroom 9.9 mV worst at both supply ends (fast_hot at 1.08 V) and 12.1 mV at ss, 1.08 V, 105 C, the tail and the injectors included.
    * - R38
      - If the split-ratio loop moved the steered tail, it would take the offset loop's range.
      - Zeros read as ones at a large mean and an off-centre spot.
      - A separate common-mode actuator at the bleed return; the tail sized so that it exceeds the largest differential mean by 15 % at every corner.
      - Rows ``oc_mean_range``, ``oc_mean_range_hot``, ``split_prbs``.
-     - Partly: the split-ratio loop acts through the bleed return and leaves the tail alone; the mean range is 40 uA at slow_cold at both supply ends and 80 uA at ss, 1.08 V, 105 C, and PRBS7 at a 40 uA mean gives 0 errors at slow_cold at -40 C and 105 C. The tail carries about 42 uA at slow_cold (schematic operating point), so against the datasheet's 40 uA its spare is about 5 %, not 15 %; against the rows' 20 uA it is about 110 %.
+     - Partly: the split-ratio loop acts through the bleed return and leaves the tail alone; the mean range is 40 uA at slow_cold at both supply ends and 80 uA at ss, 1.08 V, 105 C, and PRBS7 at a 40 uA mean gives 0 errors at slow_cold at -40 C and 105 C. The tail carries about 42 uA at slow_cold (schematic operating point), so against the datasheet's 40 uA summed over both pins its spare is about 5 %, not 15 %; against the rows' 20 uA it is about 110 %.
    * - R39
      - A replica reference fed with the controlled current gives the split-ratio loop no gain.
      - Loop runs to a rail.
@@ -272,13 +272,13 @@ The table gives each finding's failing case, its severity, the fix, the test or 
      - Thins the bandwidth margin.
      - Each injector half beside its own TIA input, input wiring counted.
      - Rows ``bw`` and ``core_bw`` at slow_cold.
-     - Closed: row bw 673.5 MHz at slow_cold on the redrawn core (the 660 MHz target met, 12 % over the row) with each injector half beside its own TIA input and Rf not lowered. About 95 MHz of the drop from the schematic comes from the kit model's gate capacitance of separate fingers (failure note 29), not from wiring.
+     - Closed: row bw 699.9 MHz at slow_cold on the redrawn core (the 660 MHz target met, 17 % over the row) with each injector half beside its own TIA input and Rf not lowered. About 95 MHz of the drop from the schematic comes from the kit model's gate capacitance of separate fingers (failure note 29), not from wiring.
    * - R41
      - A 10 us power-up run with the clock running costs over an hour a corner.
      - CI time.
      - Clock held while the loops settle, coarse steps, the clock running only for the last cycles, the final value from an operating point solved from the started state.
      - CPU time of ``powerup`` in the closing CI run.
-     - Open: the clock is held for 11 us with 1 ns steps and then runs 64 cycles. The bench's CPU time in the closing run is not yet known, since that run had not reached it when this record was written.
+     - Open: the clock is held for 11 us with 1 ns steps and then runs 64 cycles. In the closing run the bench took 396 s at slow_cold and 19 CPU-minutes over the three corners, against the 2 CPU-minutes a corner planned.
 
 2. Departures from the plan
 ===========================
@@ -328,7 +328,7 @@ The circuits of this round depart from the plan in the eight places D1 to D8 lis
    * - D9
      - The supply bench is an AC analysis at 100 MHz with the clock held low and held high, dark and at the 5 uA mean, the worst of the four printed, in place of a transient with the clock running. The transient cost about 100 s a sample on the drawn core.
      - Over eight mismatch samples at the three corners the transient and the clock-low AC figures agreed within 4 % (0.0603 against 0.0580 uApp at slow_cold sample 18, the largest difference; 0.1611 against 0.1607 at slow_cold sample 3). The reviewer estimated by hand, against the 1 uApp limit: the kick charge's vdd dependence and the comparator load's clock dependence under 0.01 uApp, since the kick charge returns each cycle and the nodes settle within each phase (90 ps against 500 ps); the 50 mVpp tone's nonlinearity under 0.05 uApp; and one case that AC cannot see, a sample whose offset at the comparator is below the tone's peak there, so that its decisions and their kick toggle at 100 MHz, 0.1 to 0.2 uApp. The eight samples compared do not cover that case.
-     - Sound with conditions: the worst figure (about 0.16 uApp) plus the toggling case stays under 1 uApp. Of the reviewer's conditions, the transient form is kept as bench ``supply_tran`` (``make supply-tran``) but was not run in full in this round; the clock-low figure against ``supply_sweep``'s 100 MHz value is the same within 0.01 % over all 60 samples, and the clock-high figure is at most 1.8 % above the clock-low one; a failed ``op`` or ``ac`` inside the bench is not yet made to void its figure beyond signoff's own note on transient fallbacks; and the plan's bench table still names a transient.
+     - Sound with conditions: the worst figure (0.194 uApp in the closing run) plus the toggling case stays under 1 uApp. Of the reviewer's conditions, the transient form is kept as bench ``supply_tran`` (``make supply-tran``) but was not run in full in this round; the clock-low figure against ``supply_sweep``'s 100 MHz value is the same within 0.01 % over all 60 samples, and the clock-high figure is at most 1.8 % above the clock-low one; a failed ``op`` or ``ac`` inside the bench is not yet made to void its figure beyond signoff's own note on transient fallbacks; and the plan's bench table still names a transient.
 
    * - D10
      - Preamplifier AC-coupled to the StrongARM's pair, fed by a fourth bias output.
@@ -356,7 +356,7 @@ The reviewer's findings against the whole of the revised circuits, and those of 
    * - F3
      - The 5.5 kohm bleed used most of the band row's margin at fast_hot (0.2415 uApp at 10 kHz against 0.25).
      - The TIA changes of failure note 28, which lower the floor.
-     - Closed: the band row is 0.169 uApp worst on the extracted core.
+     - Closed: the band row is 0.199 uApp worst on the extracted core.
    * - F4
      - The split bench's figure of 0.19 mV was read as an unscaled value.
      - The bench's figures are named as printed.
@@ -368,7 +368,7 @@ The reviewer's findings against the whole of the revised circuits, and those of 
    * - F6
      - The wide supply row misses on the schematic at every corner (1.05, 1.17 and 1.42 uApp at fast_hot, tt and slow_cold over 5 samples, at 0.5 to 1 GHz), and none of the departures moves it by more than 4 %.
      - The TIA changes of failure note 28.
-     - Closed on the extracted core, where the row is met at 0.952 uApp worst of 60 (slow_cold sample 18); the schematic still misses it (failure note 28).
+     - Closed on the extracted core, where the row is met at 0.944 uApp worst of 60 (slow_cold sample 18); the schematic still misses it (failure note 28).
 
    * - F7
      - A dummy of the drawn core's sink reference row, beyond the vss bar's end, floated, and the receiver had no operating point at ff, 1.32 V, -40 C.
