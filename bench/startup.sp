@@ -12,7 +12,7 @@ xdut  ipa  ioc  icm  icp  vdd  0    bias
 xla   ipa  ipa  0    0    sg13_lv_nmos w=8u  l=1u ng=4
 xlo   ioc  ioc  0    0    sg13_lv_nmos w=30u l=2u ng=6
 xlc   icm  icm  0    0    sg13_lv_nmos w=12u l=1u ng=3
-xlp   icp  icp  0    0    sg13_lv_nmos w=2u  l=1u ng=1
+xlp   icp  icp  0    0    sg13_lv_nmos w=10u l=0.5u ng=2
 
 * started state for the reference point
 .nodeset v(xdut.nb)=0.4 v(xdut.su)=0
