@@ -4,8 +4,18 @@
 # ------------------------------------------------------------------------------
 # Run from the project root: $PYTHON_EXE layout/core.py
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes each preprocessed module to the temporary
+# folder under a fixed name and deletes it after import, so two drawings
+# started at once (a fault's build beside another) break each other's import.
+# Each run takes a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="yerdo-core-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 os.environ.setdefault("KLAYOUT_PATH", kit)

@@ -152,3 +152,6 @@ The sink reference row of the loops' singles is placed rightward from x = 31 um,
 The offset loop senses op/on, ahead of the comparator, so it cancels the front end's offset and leaves the comparator's. That offset, about 3 mV sigma from an integrating pair of 1.9 mV and latch devices that add as much, reached the input through the mid-band transimpedance of 12 to 15 kohm. The offset bench ran on the extracted core with a 47 nA step and gave 0.492 uA worst (slow_cold sample 12), within a step of the limit. On schematic transistors, as the specification asks, and bisected to 4.7 nA, the row missed at 0.731 uA (fast_hot sample 9, where the comparator needs 10.7 mV), 0.680 uA at slow_cold and 0.605 uA at tt (offset bench, 20 samples a corner, commit e07b35e). A larger pair cannot mend this, because the pair's gate capacitance loads the post-amplifier's output and the area for 1 mV sigma would cost several hundred MHz of bandwidth.
 
 Fix: a resistively loaded preamplifier ahead of the StrongARM, AC-coupled to its pair through 1.2 pF MIM capacitors whose corner (41 to 117 kHz) lies below the loop's. The preamplifier's own offset and any DC left at op/on never reach the pair, and its gain of 3.4 to 4.3 divides the StrongARM's offset, so the pair could shrink to a quarter of its area. The first cut's tail lay 119 mV short of saturation at ff, 1.08 V and 105 C, which the headroom bench did not see because it read no comparator device. The tail is now wider and shorter and the bench reads the comparator's devices. The row is met at 0.305 uA worst (slow_cold sample 9) and the comparator's offset in place at 3.98 mV (offset bench, 20 samples a corner, commit cbcedce). The preamplifier also isolates the pins from the StrongARM's kick (7.5 mV at tt, from 44.5) and raises the StrongARM's overdrive (352 ps at tt, from 475), and the comparator draws 1.47 mW at tt, about 1.1 mW more than before.
+
+## 33. A planted fault's drawing broken by another drawing started at once
+The sign-off plants each fault in a copy of the project and builds them side by side, so two copies of the core's drawing start together. The kit's PCell library writes each module it preprocesses to the temporary folder under a fixed name (via_stack_pre.py and the like) and deletes it after import, so one drawing could import a file that the other was writing or had just deleted. On the project's CI the build of fault core_injector_beside_op then stopped with make's error at the drawing, and the faults check failed. Sixteen patched drawings started at once here gave the same AttributeError (module via_stack_code has no attribute via_stack) in 6 of 16. Fix: the drawing gives the temporary folder of each run a name of its own before it imports the library; 16 at once then all finished, and the GDS is equal in every layer to the one drawn before (KLayout's LayoutDiff).
